@@ -1,0 +1,24 @@
+* filter fixture: dut, supply, reference, code pins and sampler loads
+* the stimulus goes between sp, sn and cm; cm follows the dut's vcm pin
+Xdut inp inn outp outn vcm c0 c1 c2 c3 c4 iref vdd 0 outgmc7
+Vdd vdd 0 {vdd}
+
+* reference: 10 uA with 1 Mohm in parallel
+Iref 0 iref 10u
+Rref iref 0 1meg
+
+* code pins as static levels
+Vc0 c0 0 {vdd*(code-2*floor(code/2))}
+Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vc4 c4 0 {vdd*floor(code/16)}
+
+* source impedance, 50 ohm per side, around vcm
+Ecm cm 0 vcm 0 1
+Rsp sp inp 50
+Rsn sn inn 50
+
+* sampler loads, 500 fF per side
+Xlp outp 0 cap_cmim w=18.21u l=18.21u
+Xln outn 0 cap_cmim w=18.21u l=18.21u
