@@ -10,8 +10,8 @@ XMC1 outn vcas dn vss sg13_lv_nmos w=48u l=0.26u ng=8 ad=9.12p as=10.92p pd=51.0
 XMC2 outp vcas dp vss sg13_lv_nmos w=48u l=0.26u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
 
 * triode degeneration, long channel for a 0.2 V threshold; 5 um for Gm 0.95 mS near vsdc 0.93 V, room to 1.05 V when hot
-XMR1 sp sdcp sn vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMR2 sn sdcn sp vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XMR1 sp sdcp sn vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMR2 sn sdcn sp vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
 * tails, gm/ID 20 at 1.26 uA/um (L 0.5u): saturated down to 0.1 V drain
 XMT1 sp vtail vss vss sg13_lv_nmos w=160u l=0.5u ng=32 ad=30.4p as=31.9p pd=172.2u ps=182.8u

@@ -13,11 +13,12 @@ XP2 outn vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=17.1p pd=86.08u p
 XP3 outp cmg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XP4 outn cmg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
-* degeneration dividers, one third of the output to the triode gates, 355 kohm each
-XRD1P vsdc sdcp vss rhigh w=0.5u l=40u
-XRD2P sdcp outp vss rhigh w=0.5u l=80u
-XRD1N vsdc sdcn vss rhigh w=0.5u l=40u
-XRD2N sdcn outn vss rhigh w=0.5u l=80u
+* degeneration dividers, one third of the output to the triode gates, 3 Mohm each
+* so that the fourteen dividers draw about 1.3 uA from the vsdc replica
+XRD1P vsdc sdcp vss rhigh w=0.5u l=340u
+XRD2P sdcp outp vss rhigh w=0.5u l=680u
+XRD1N vsdc sdcn vss rhigh w=0.5u l=340u
+XRD2N sdcn outn vss rhigh w=0.5u l=680u
 
 * common-mode sense, 300 kohm per side, bypassed to keep the sense pole far above crossover
 XRSP outp cms vss rhigh w=0.5u l=100u
