@@ -15,11 +15,11 @@ Vsn sn cm dc 0 ac -0.5
 
 .include $ROOT/benches/include/search.spice
 
-* rhigh (r3_cmc) thermal noise is live in .noise: one 300 kohm rhigh alone,
-* checked at tt against 4kTR, gave its full thermal density at 10 MHz
+* rhigh (r3_cmc) resistors are noisy in .noise. a lone 324 kohm rhigh gave
+* 4kTR within 0.2 % at 10 MHz, so their small share here is real
 
 .control
-noise v(outp,outn) vsp dec 20 1k 100meg
+noise v(outp,outn) vsp dec 40 1k 100meg
 
 * the integrated plot is current after the analysis; its number depends
 * on the plots before it, so it is not named

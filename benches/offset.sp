@@ -6,6 +6,7 @@
 .include $ROOT/benches/include/filter.spice
 .param code=13
 
+* input held at vcm; ac drive for the code search only
 Vsp sp cm dc 0 ac 0.5
 Vsn sn cm dc 0 ac -0.5
 

@@ -15,11 +15,12 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 F_CUTOFF = 50e6
-GM = 0.95e-3
+# 0.85 mS rather than 0.95 mS: the noise bench leaves room, and the tail current falls with it
+GM = 0.85e-3
 
-# gain bench figures at tt_1v20_27, code 13 (schematic)
-GAIN = 29.4
-TAU = 110e-12
+# gain bench at tt_1v20_27, code 12 (schematic): A = 29.39 dB, Gm lag 4.8 degrees at 116 MHz
+GAIN = 29.5
+TAU = 115e-12
 
 # node parasitics per side, from the node admittance run at tt_1v20_27 (schematic)
 C_OUT = 0.494e-12    # own output, with the 0.3 pF core unit and the sense bypass

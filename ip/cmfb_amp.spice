@@ -1,9 +1,9 @@
 * cmfb_amp: common-mode error amplifier with diode loads
 .subckt cmfb_amp sense ref out vbn vdd vss
 
-* pair, gm/ID 16 (L 0.26u): 25 uA per side at code 13
-XMA da sense st vss sg13_lv_nmos w=6u l=0.26u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-XMB out ref st vss sg13_lv_nmos w=6u l=0.26u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+* pair, gm/ID 20 (L 0.26u): 25 uA per side at code 13, wide for loop gain at the end codes
+XMA da sense st vss sg13_lv_nmos w=12u l=0.26u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMB out ref st vss sg13_lv_nmos w=12u l=0.26u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 
 * diode loads, same density as the split loads (gm/ID 6, L 0.5u) so cmg mirrors 3.2:1
 * a diode output keeps the second pole near 300 MHz, above the loop crossover

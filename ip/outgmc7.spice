@@ -3,7 +3,7 @@
 
 * tuning and bias; the dac sinks the load-line current from the bias diode on vbp
 XDAC iref code0 code1 code2 code3 code4 vbp vdd vss tune_dac
-XBIAS vtail vcas vbp vbn vsdc vcm vdd vss bias
+XBIAS iref vtail vcas vbp vbn vsdc vcm vdd vss bias
 
 * sections
 XP inp inn pp pn vtail vcas vbp vbn vsdc vcm vdd vss first_order

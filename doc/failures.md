@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry is a failure met while building the first transistor cut, with its cause and fix. Figures are from the schematic at tt_1v20_27 unless a corner is named.
+
+## Loaded gain near 26 dB with an uncascoded short pair
+
+The first gm cell put the pair drains (L 0.13 um) straight on the outputs. The node admittance run gave 84 uS per side against Gm 0.88 mS, a loaded gain of 21 (26.4 dB), with the pair at gm/gds of about 14 and the L 0.5 um loads at 36 uS. Cascodes (L 0.26 um) were added over the pair and the vbp loads were lengthened to 1 um. The output conductance fell to 63 uS per side, about 29.5 dB. The cascodes add about 2.5 degrees of Gm lag at 116 MHz, which the capacitor design takes up.
+
+## Cascodes starved by a fixed cascode bias
+
+With vcas at 0.92 V and L 0.26 um cascodes, the pair drains sat at 0.50 V and the cascodes had 0.15 V across them, so their gds rose to 350 uS. The bias now builds vcas from a stack of a tail replica, a wide long diode and a cascode replica, which leaves about 0.2 V on each device.
+
+## Output common mode 18 mV high from the cmfb tail mirror
+
+The cmfb tail line used a 2 um diode against 5 um fingers in the amplifier tail. Narrow-width threshold shift gave the amplifier 61 uA instead of 50 uA, so the cmg share and the balanced output disagreed by 18 mV. The diode is now one 5 um finger of the tail device, and its feed is 10 % above nominal because the amplifier tail works at 0.2 V drain against the diode's 0.36 V. The error fell to 3 mV over codes 0, 13 and 31.
+
+## vsdc pulled down by the dividers in the whole filter
+
+The first dividers were 355 kohm. Fourteen of them drew about 11 uA from a replica stack fed with 10 uA, so vsdc sat far below its design value in the whole filter, although a two-integrator test had looked right. The degeneration was too strong, the typical best code was 26, and at ff_1v26_85 code 31 reached only 44.2 MHz. The dividers are now 3 Mohm (1 Mohm over 2 Mohm), which draw 1.3 uA in all. The best codes became 9, 5 and 14 at tt, ss and ff.
+
+## Wrong biquad capacitors from a root-finder tolerance
+
+ip/cap_arrays.py first returned a B3 pair of 2.24 and 1.08 pF, which gives a Q below 1. brentq's default absolute tolerance of 2e-12 is larger than the picofarad values it was solving for. The tolerance is now 1e-19, and tests/test_cap_arrays.py checks the solver against the textbook lossless biquad and the plan's lossy values.
+
+## THD margin lost when the degeneration was corrected
+
+With the dividers fixed and 5 um triode devices, the typical best code fell to 9 and THD at 150 mVppd was -43.3 dBc, because less tail current with the same Gm means a smaller degeneration factor. The triode devices were narrowed to 4 um. The best code rose to 17 and THD improved to -48.2 dBc, at the cost of tail current.
+
+## THD record a few picoseconds short
+
+The thd bench saved from exactly four periods, and ngspice's first saved point fell just after that time, so meas.thd refused a record of 7.998e-7 s against the 8e-7 s asked for. Saving now starts a period earlier.
