@@ -1,5 +1,6 @@
 * best code: binary search of the AC cutoff against 50 MHz, then the nearer neighbour
-* needs an AC source of 1 V differential on sp and sn
+* needs an AC source of 1 V differential on sp and sn. A failed measure reads as 0 Hz, so a
+* filter with no cutoff in the sweep ends the search at code 31 instead of stopping the run.
 .control
 set lo = 0
 set hi = 31
@@ -11,6 +12,7 @@ while $lo < $hi
   ac dec 40 1meg 200meg
   let h = v(outp) - v(outn)
   let rel = db(h) - db(h[0])
+  let f3 = 0
   meas ac f3 when rel=-3.0103
   if f3 < 50e6
     let next = $mid + 1
@@ -25,6 +27,7 @@ reset
 ac dec 40 1meg 200meg
 let h = v(outp) - v(outn)
 let rel = db(h) - db(h[0])
+let fhi = 0
 meas ac fhi when rel=-3.0103
 set fhi = "$&fhi"
 if $lo > 0
@@ -35,6 +38,7 @@ if $lo > 0
   ac dec 40 1meg 200meg
   let h = v(outp) - v(outn)
   let rel = db(h) - db(h[0])
+  let flo = 0
   meas ac flo when rel=-3.0103
   if abs(flo - 50e6) < abs($fhi - 50e6)
     set best = $below
