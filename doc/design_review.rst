@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work against the specification, and the faults found were fixed in the plan before the first transistor cut. A second reading of the plan added two cases. The table keeps every failing case with its severity, its fix and the run that covers it. Figures named here come from ``signoff sim`` runs of the schematic at the corner stated. Runs marked as later do not exist yet and are listed in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - Capacitors sized for twice the Gm that the bias gives, because one output's current is gm1 vid/(2D) and not gm1/(1 + gm1 Rs).
+     - serious
+     - Gm is defined as gm1/(2D) throughout, and ``ip/cap_arrays.py`` solves the arrays for the design Gm.
+     - gain bench prints ``gm_ms`` at the code it finds for the design Gm; cutoff row at every corner.
+   * - 2
+     - The integrator loops do not suppress distortion at 5 MHz, so the filter's HD3 is close to the cell's.
+     - serious
+     - The cell is held near -47 dBc at 75 mV peak (-47.9 dBc at tt_1v20_27, code 12).
+     - gain bench prints ``hd3_dbc``; thd row at every corner.
+   * - 3
+     - A 1 pF core unit cannot serve B3 node 1, whose total is about 1.1 pF per side.
+     - serious
+     - The core unit is 0.3 pF per side and every array is its node's total less the measured parasitic (0.49 pF own output, 0.25 pF per integrator input).
+     - group_delay and cutoff rows at every corner.
+   * - 4
+     - Excess phase in each integrator was left out of the group-delay budget.
+     - serious
+     - The arrays are predistorted for the measured gain and for an excess delay fitted to the measured Gm phase (4.8 degrees of lag at 116 MHz, 115 ps). This lag is more than the 2.2 degrees that the plan allows, and the predistortion takes it up (0.70 % deviation at tt_1v20_27).
+     - gain bench prints ``gm_phase_deg``; group_delay row.
+   * - 5
+     - A model without excess phase or node parasitic cannot agree within 2 %.
+     - serious
+     - The model will fit both from block runs.
+     - model_agreement row, later (pending).
+   * - 6
+     - The common-mode loop of B3 node 1 had about 3 degrees of margin with a mirror-driven full load.
+     - serious
+     - Split loads (80 % on vbp, 20 % on cmg), cmg driven directly from a diode-loaded amplifier, and bypassed sense resistors. The smallest margin is 70.4 degrees at tt_1v20_27.
+     - cmfb bench, all seven positions at codes 0 and 31, every corner.
+   * - 7
+     - The common-mode loop cannot be broken in place.
+     - serious
+     - The integrator brings out cmo and cmg, joined by a wire in ``first_order`` and ``biquad``, and the cmfb bench puts its Tian probe there. The bench rebuilds the sections from integrators to do so.
+     - cmfb bench on the schematic; on the extracted core later.
+   * - 8
+     - vcmref had no defined value and no pin.
+     - serious
+     - vcmref comes from a pair replica on an rppd resistor fed from a fixed copy of the reference, so the tail drains sit near 0.2 V by design. It leaves the IP as vcm, and the bench sources follow it.
+     - function and startup benches print vcm and all 28 tail drains.
+   * - 9
+     - The top codes cannot lower Rs enough at ss, 1.14 V and 85 C.
+     - serious
+     - Triode devices with a 0.2 V long-channel threshold (L 0.5 um), vsdc from a triode replica that rises with the code.
+     - crossing run at ss, 1.14 V, 85 C, code 31, later (pending).
+   * - 10
+     - The planted array fault could not move the model row if the model read capacitors from the netlist.
+     - serious
+     - The model will take its capacitors from the design table, and the fault exchanges B1's two arrays.
+     - the fault on model_agreement, later (pending).
+   * - 11
+     - The tuning step was too coarse at low codes.
+     - minor
+     - The DAC gives 24 units of base plus 31 units, so code 31 is 55/24 of code 0.
+     - cutoff row at every corner (best codes 11, 9 and 14 at tt, ss and ff).
+   * - 12
+     - A feedback amplifier in the bias would need its own stability and start-up rows.
+     - minor
+     - The bias has no feedback amplifier, only mirrors, diodes and replica stacks.
+     - reading of ``ip/bias.spice``; startup row.
+   * - 13
+     - A fixed cmfb amplifier bias gives a large common-mode error at the end codes, because the cmg share of the load current follows the code.
+     - serious
+     - The cmfb tail line is a copy of the DAC current. At first the error still reached 35 mV at ff_1v26_85 code 0 and 45 mV at code 31, because the tails lost current at a low drain voltage. The tail line now works at the tail drain voltage (a pair replica on vcmref above the replica tail), and the reference stacks run from a fixed copy of the reference. The worst end-code error is 18.6 mV (ss_1v14_m40, code 31).
+     - project rows startup_code0 and startup_code31 at every corner.
+   * - 14
+     - No configuration of kind analog holds the drawn core to DRC and LVS.
+     - serious
+     - The core is not drawn yet. The analog configuration with DRC, LVS, extraction, LU.b, spacing and the layout fault comes with it.
+     - later (pending: drawn_core, analog_configuration).
+
+Departures from the plan
+------------------------
+
+Cascodes in the gm cell
+   The short pair (L 0.13 um) has an intrinsic gain near 14, and without cascodes the loaded gain was 26.4 dB. Cascodes of L 0.26 um were added, with their gate line ``vcas`` as a new port of ``gm_cell``, ``integrator`` and ``bias``. They cost about 2.5 degrees of Gm lag at 116 MHz, which the arrays take up.
+
+Design Gm of 0.85 mS
+   The noise bench gave 248 uVrms at 0.95 mS, well under the row, so the arrays were redesigned for 0.85 mS as the plan allows. This moved the typical best code from 20 to 11 and the typical power from 7.7 mW to 6.9 mW.
+
+Best codes
+   The typical best code is 11, not 13. Hot corners need the most current, and ff_1v26_85 lands on code 14, which leaves codes above it for the hot and slow crossing.
+
+Bias ports
+   The DAC output sinks the load-line current straight from the vbp diode, so the bias has no separate ``idac`` port. It takes ``iref`` for a fixed line that feeds the vcmref and vcas stacks.
+
+Arrays beside the sections
+   ``biquad`` brings out its node 1, and ``outgmc7`` places each section's arrays, so one biquad netlist serves all three positions.
+
+Divider resistance
+   Each divider is 3 Mohm (1 Mohm over 2 Mohm), so that the fourteen dividers draw about 1.3 uA from the vsdc replica instead of 11 uA.
