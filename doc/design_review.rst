@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification, and the faults found were fixed in the plan before the first transistor cut. A second reading of the plan added two cases. The table keeps every failing case with its severity, its fix and the run that covers it. Figures named here come from ``signoff sim`` runs of the schematic at the corner stated. Runs marked as later do not exist yet and are listed in ``signoff/pending``.
+The plan was reviewed before design work against the specification, and the faults found were fixed in the plan before the first transistor cut. A second reading of the plan added two cases. The table keeps every failing case with its severity, its fix and the run that covers it. Figures named here come from the schematic, in ``signoff sim`` runs at the corner stated or in the CI sign-off run that README.md names. Runs marked as later do not exist yet and are listed in ``signoff/pending``.
 
 Findings
 --------
@@ -69,7 +69,7 @@ Findings
      - The tuning step was too coarse at low codes.
      - minor
      - The DAC gives 24 units of base plus 31 units, so code 31 is 55/24 of code 0.
-     - cutoff row at every corner (best codes 11, 9 and 14 at tt, ss and ff).
+     - cutoff row at every corner (best codes 12, 10 and 14 at tt, ss and ff in the CI sign-off run).
    * - 12
      - A feedback amplifier in the bias would need its own stability and start-up rows.
      - minor
@@ -93,10 +93,10 @@ Cascodes in the gm cell
    The short pair (L 0.13 um) has an intrinsic gain near 14, and without cascodes the loaded gain was 26.4 dB. Cascodes of L 0.26 um were added, with their gate line ``vcas`` as a new port of ``gm_cell``, ``integrator`` and ``bias``. They cost about 2.5 degrees of Gm lag at 116 MHz, which the arrays take up.
 
 Design Gm of 0.85 mS
-   The noise bench gave 248 uVrms at 0.95 mS, well under the row, so the arrays were redesigned for 0.85 mS as the plan allows. This moved the typical best code from 20 to 11 and the typical power from 7.7 mW to 6.9 mW.
+   The noise bench gave 248 uVrms at 0.95 mS, well under the row, so the arrays were redesigned for 0.85 mS as the plan allows. This moved the typical best code from 20 to 12 and the typical power from 7.7 mW to 6.9 mW (startup and power benches, ``signoff sim`` at tt_1v20_27, before and after).
 
 Best codes
-   The typical best code is 11, not 13. Hot corners need the most current, and ff_1v26_85 lands on code 14, which leaves codes above it for the hot and slow crossing.
+   The typical best code is 12, not 13. Hot corners need the most current, and ff_1v26_85 lands on code 14, which leaves codes above it for the hot and slow crossing.
 
 Bias ports
    The DAC output sinks the load-line current straight from the vbp diode, so the bias has no separate ``idac`` port. It takes ``iref`` for a fixed line that feeds the vcmref and vcas stacks.

@@ -9,7 +9,8 @@ XM2 dp inn sn vss sg13_lv_nmos w=250u l=0.13u ng=50 ad=47.5p as=49p pd=269u ps=2
 XMC1 outn vcas dn vss sg13_lv_nmos w=48u l=0.26u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
 XMC2 outp vcas dp vss sg13_lv_nmos w=48u l=0.26u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
 
-* triode degeneration, long channel for a 0.2 V threshold; 5 um for Gm 0.95 mS near vsdc 0.93 V, room to 1.05 V when hot
+* triode degeneration, long channel for a 0.2 V threshold; 4 um puts Gm at 0.85 mS near code 12
+* with vsdc about 0.9 V, leaving room up to vdd - 0.15 V when hot
 XMR1 sp sdcp sn vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMR2 sn sdcn sp vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 

@@ -27,7 +27,27 @@ The filter is a first-order section P and three biquads B1, B2 and B3 in cascade
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic, in the CI sign-off run of commit 9fe2981 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/outgmc7.toml`, signoff 1.6c). Each bench found its own best code, which was 12, 10 and 14 in the cutoff bench at tt, ss and ff. Offset is the sigma of 30 fixed-seed mismatch samples. Noise is an estimate from `.noise`.
+
+| row | limit | tt_1v20_27 | ss_1v14_m40 | ff_1v26_85 |
+|---|---|---|---|---|
+| function gain, 150 mVppd at 5 MHz (dB) | -2.5 to 0.5 | -1.33 | -1.55 | -1.62 |
+| -3 dB cutoff (MHz) | 48.5 to 51.5 | 50.34 | 50.53 | 49.61 |
+| group-delay deviation to 50 MHz (%) | at most 4 | 0.70 | 2.00 | 0.76 |
+| THD, 150 mVppd at 5 MHz (dBc) | at most -40 | -48.13 | -45.98 | -45.66 |
+| output noise, 1 kHz to 100 MHz (uVrms) | at most 400 | 268.1 | | |
+| output offset sigma (mV) | at most 12 | 7.02 | | |
+| cmfb phase margin, worst of 7 positions at codes 0 and 31 (deg) | at least 55 | 70.4 | 75.6 | 64.2 |
+| loaded transconductor DC gain (dB) | at least 26 | 29.39 | 29.12 | 27.63 |
+| common-mode error 2 us after a 1 us supply ramp (mV) | at most 30 | 7.33 | 15.94 | 0.39 |
+| the same at code 0 (mV, project row) | at most 30 | 6.45 | 14.74 | 4.22 |
+| the same at code 31 (mV, project row) | at most 30 | 8.61 | 18.57 | 0.39 |
+| supply power (mW) | at most 8 | 6.86 | | |
+| model cutoff agreement (%) | at most 2 | not built | not built | not built |
+| stretch: THD, 300 mVppd at 5 MHz (dBc) | at most -40 | -34.63 | -31.79 | -32.51 |
+| stretch: dynamic range on the model (dB) | at least 50 | not built | | |
+
+The verdict of that run was SIGNOFF OPEN: the model row, the stretch rows, the drawn core and two planted faults stand in `signoff/pending`. The planted fault with swapped cmfb inputs was caught by the startup row (643 mV at ss_1v14_m40 in an earlier `signoff run --only faults`).
 
 ## Sign-off
 

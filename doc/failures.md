@@ -29,3 +29,15 @@ With the dividers fixed and 5 um triode devices, the typical best code fell to 9
 ## THD record a few picoseconds short
 
 The thd bench saved from exactly four periods, and ngspice's first saved point fell just after that time, so meas.thd refused a record of 7.998e-7 s against the 8e-7 s asked for. Saving now starts a period earlier.
+
+## vcm far too high at the slow corner
+
+The vcmref stack first stood on a diode-connected tail replica. Its threshold rose at ss_1v14_m40, and vcm reached 0.85 V on a 1.14 V supply, which left the PMOS loads too little headroom: the loaded gain fell to 25.1 dB and the cmfb amplifier of P saturated at code 31, so its loop had no crossover. An rhigh resistor in place of the diode made it worse (vcm 0.89 V), because rhigh rises by about 45 % from tt to ss at -40 C. The stacks now stand on rppd resistors, which move by about 9 %, and vcm at ss is about 0.73 V.
+
+## Common-mode error at the end codes
+
+With the cmfb tail following the DAC, the end codes still missed 30 mV at ff_1v26_85 (35 mV at code 0, 45 mV at code 31). At code 0 the resistor drop of the vcmref stack scaled with the DAC current and left the tail drains at 0.10 V, where the tails lost current against the vbp loads. The vcmref and vcas stacks now run from a fixed copy of the reference. The tail line's replica then still sat at its own gate voltage, so it was put under a pair replica on vcmref. At first that replica used 4 um fingers against the tails' 5 um, and the narrow-width shift set the tails 7 % high and the common mode 57 mV low; the replica now uses 5 um fingers. The worst end-code error is 18.6 mV at ss_1v14_m40.
+
+## Code search stopped by a filter with no cutoff
+
+The first planted fault (swapped cmfb inputs) rails the outputs, so the search's measure found no -3 dB point and the run ended with an error, which does not count as a catch. A failed measure now reads as 0 Hz and the search ends at code 31, so the startup bench runs and reports the error.
