@@ -20,7 +20,7 @@ The filter is a first-order section P and three biquads B1, B2 and B3 in cascade
 |---|---|---|
 | inp, inn | input | differential input, common mode at vcm |
 | outp, outn | output | differential output, for a 500 fF load per side |
-| vcm | output | common-mode reference (about 0.61 V at tt_1v20_27); the driver's common mode follows it |
+| vcm | output | common-mode reference (0.61 V at tt_1v20_27, 0.72 V at ss_1v14_m40, 0.50 V at ff_1v26_85); the driver's common mode follows it |
 | code0 ... code4 | input | tuning code, static 1.2 V CMOS levels, code4 the MSB |
 | iref | input | 10 uA reference current into the pin |
 | vdd, vss | supply | 1.2 V +-5 %, ground |

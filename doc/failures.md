@@ -32,7 +32,7 @@ The thd bench saved from exactly four periods, and ngspice's first saved point f
 
 ## vcm far too high at the slow corner
 
-The vcmref stack first stood on a diode-connected tail replica. Its threshold rose at ss_1v14_m40, and vcm reached 0.85 V on a 1.14 V supply, which left the PMOS loads too little headroom: the loaded gain fell to 25.1 dB and the cmfb amplifier of P saturated at code 31, so its loop had no crossover. An rhigh resistor in place of the diode made it worse (vcm 0.89 V), because rhigh rises by about 45 % from tt to ss at -40 C. The stacks now stand on rppd resistors, which move by about 9 %, and vcm at ss is about 0.73 V.
+The vcmref stack first stood on a diode-connected tail replica. Its threshold rose at ss_1v14_m40, and vcm reached 0.85 V on a 1.14 V supply, which left the PMOS loads too little headroom: the loaded gain fell to 25.1 dB and the cmfb amplifier of P saturated at code 31, so its loop had no crossover. An rhigh resistor in place of the diode made it worse (vcm 0.89 V), because rhigh rises by about 45 % from tt to ss at -40 C. The stacks now stand on rppd resistors, which move by about 9 %. In the CI sign-off run vcm was 0.504, 0.610 and 0.721 V at ff, tt and ss.
 
 ## Common-mode error at the end codes
 
