@@ -1,4 +1,4 @@
-* bias: gate lines and references from the dac current, no feedback amplifier
+* bias: gate lines from the dac current, references from a fixed copy of iref, no feedback amplifier
 .subckt bias iref vtail vcas vbp vbn vsdc vcmref vdd vss
 
 * load line: the dac output sinks its current from this diode, so vbp follows the code

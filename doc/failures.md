@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first transistor cut, with its cause and fix. Figures are from the schematic at tt_1v20_27 unless a corner is named.
+Each entry is a failure met while building the first transistor cut, with its cause and fix. Every figure is from the schematic, at tt_1v20_27 unless a corner is named. They come from `signoff sim` runs of the benches named, from scratch ngspice decks of one integrator with ideal bias sources (the node admittance and gain figures of the first two entries), which are not committed, and from the CI sign-off run that README.md names.
 
 ## Loaded gain near 26 dB with an uncascoded short pair
 
