@@ -27,7 +27,7 @@ The filter is a first-order section P and three biquads B1, B2 and B3 in cascade
 
 ## Results
 
-All figures come from the schematic, in the CI sign-off run of commit 9fe2981 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/outgmc7.toml`, signoff 1.6c). Each bench found its own best code, which was 12, 10 and 14 in the cutoff bench at tt, ss and ff. Offset is the sigma of 30 fixed-seed mismatch samples. Noise is an estimate from `.noise`.
+All figures come from the schematic, in the CI sign-off run of commit 62ef2c3 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/outgmc7.toml`, signoff 1.6c). Each bench found its own best code, which was 12, 10 and 14 in the cutoff bench at tt, ss and ff. Offset is the sigma of 30 fixed-seed mismatch samples. Noise is an estimate from `.noise`.
 
 | row | limit | tt_1v20_27 | ss_1v14_m40 | ff_1v26_85 |
 |---|---|---|---|---|
