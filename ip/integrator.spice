@@ -2,12 +2,13 @@
 .subckt integrator ap an bp bn outp outn cmo cmg vcas vtail vbp vbn vsdc vcmref vdd vss
 
 * summing cells
-XGA ap an outp outn sdcp sdcn vcas vtail vss gm_cell
-XGB bp bn outp outn sdcp sdcn vcas vtail vss gm_cell
+XGA ap an outp outn sdcp sdcn vcas vtail vbp vdd vss gm_cell
+XGB bp bn outp outn sdcp sdcn vcas vtail vbp vdd vss gm_cell
 
-* split loads: 320 uA on vbp at gm/ID 6, 4.1 uA/um (L 1u) for output resistance
-XP1 outp vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=17.1p pd=86.08u ps=96.68u
-XP2 outn vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=17.1p pd=86.08u ps=96.68u
+* split loads: 180 uA on vbp at gm/ID 6, 4.1 uA/um (L 1u), the rest of the 260 uA that the
+* bleeds leave after the cmg share
+XP1 outp vbp vdd vdd sg13_lv_pmos w=45u l=1u ng=9 ad=9.3p as=9.3p pd=53.72u ps=53.72u
+XP2 outn vbp vdd vdd sg13_lv_pmos w=45u l=1u ng=9 ad=9.3p as=9.3p pd=53.72u ps=53.72u
 
 * 80 uA on cmg at gm/ID 6, 7.9 uA/um (L 0.5u), short to keep the cmg pole high
 XP3 outp cmg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
