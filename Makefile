@@ -4,12 +4,19 @@ CORNER ?= tt_1v20_27
 CONFIG := signoff/outgmc7.toml
 PYTHON ?= python3
 
-.PHONY: all tables arrays sim test signoff budget layout drc lvs pex model sweeps datasheet
+ADMITTANCE_CORNER := tt_1v20_27
+ADMITTANCE_LOG := build/signoff/outgmc7.sim.admittance/spec/admittance/$(ADMITTANCE_CORNER)/run.log
+
+.PHONY: all tables admittance arrays sim test signoff budget layout drc lvs pex model sweeps datasheet
 
 all: test signoff
 
 tables:
 	$(PYTHON) tables/gmid.py --lengths $(L) --out build/tables
+
+admittance:
+	signoff sim $(CONFIG) admittance --corner $(ADMITTANCE_CORNER)
+	$(PYTHON) ip/node_admittance.py $(ADMITTANCE_LOG) --corner $(ADMITTANCE_CORNER)
 
 arrays:
 	$(PYTHON) ip/cap_arrays.py
