@@ -107,6 +107,7 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, required=True,
                         help="whole periods at the end of the record to analyse")
     parser.add_argument("--name", default="thd_dbc", help="name printed for the THD")
+    parser.add_argument("--hd2-name", help="also print HD2 under this name")
     parser.add_argument("--hd3-name", help="also print HD3 under this name")
     parser.add_argument("--plot", help="Plotname to read (default: the first plot)")
     args = parser.parse_args(argv)
@@ -119,15 +120,16 @@ def main(argv=None):
         signal = plot[args.pos]
         if args.neg:
             signal = signal - plot[args.neg]
-        thd = thd_dbc(time, signal, args.f0, args.periods)
-        hd3 = harmonic_dbc(time, signal, args.f0, args.periods, 3) if args.hd3_name else None
+        lines = [(args.name, thd_dbc(time, signal, args.f0, args.periods))]
+        for name, k in ((args.hd2_name, 2), (args.hd3_name, 3)):
+            if name:
+                lines.append((name, harmonic_dbc(time, signal, args.f0, args.periods, k)))
     except ValueError as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
 
-    print(f"{args.name} = {thd:.2f}")
-    if hd3 is not None:
-        print(f"{args.hd3_name} = {hd3:.2f}")
+    for name, value in lines:
+        print(f"{name} = {value:.2f}")
     return 0
 
 

@@ -194,6 +194,44 @@ def test_cli_differential(tone_raw, capsys):
     assert capsys.readouterr().out == "thd_dbc = -40.00\nhd3_dbc = -40.00\n"
 
 
+@pytest.mark.parametrize("hd2, hd3", [(10 ** (-46 / 20), 0.01), (0.01, 10 ** (-46 / 20))])
+def test_cli_second_harmonic(tmp_path, capsys, hd2, hd3):
+    time = solver_time()
+    differential = tone(time, [(2, hd2), (3, hd3)]) - 0.6
+    path = tmp_path / "even.raw"
+    write_raw(path, "Transient Analysis", {"time": time, "v(outp)": 0.6 + differential / 2,
+                                           "v(outn)": 0.6 - differential / 2}, binary=True)
+
+    code = thd.main([str(path), "--pos", "v(outp)", "--neg", "v(outn)", "--f0", "5e6",
+                     "--periods", "4", "--hd2-name", "hd2_dbc", "--hd3-name", "hd3_dbc"])
+
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    assert [line.split(" = ")[0] for line in lines] == ["thd_dbc", "hd2_dbc", "hd3_dbc"]
+    values = [float(line.split(" = ")[1]) for line in lines]
+    assert values[0] == pytest.approx(10 * np.log10(hd2**2 + hd3**2), abs=0.01)
+    assert values[1] == pytest.approx(db(hd2), abs=0.01)
+    assert values[2] == pytest.approx(db(hd3), abs=0.01)
+
+
+def test_second_harmonic_off_its_bin():
+    time = solver_time()
+
+    measured = harmonic_dbc(time, tone(time, [(2.25, 0.01)]), F0, 4, 2)
+
+    assert abs(measured + 40) > 1
+
+
+def test_cli_second_harmonic_on_a_short_record(capsys):
+    code = thd.main([str(CASES / "rc_binary.raw"), "--pos", "v(outp)", "--neg", "v(outn)",
+                     "--f0", "5e6", "--periods", "4", "--hd2-name", "hd2_dbc"])
+
+    captured = capsys.readouterr()
+    assert code != 0
+    assert captured.out == ""
+    assert "shorter than 4 periods" in captured.err
+
+
 def test_cli_single_node(tone_raw, capsys):
     code = thd.main([str(tone_raw), "--pos", "V(OUTP)", "--f0", "5e6", "--periods", "4",
                      "--name", "thd_se"])
