@@ -1,4 +1,4 @@
-* cmfb: common-mode loop phase margin of every integrator in the filter, codes 0 and 31
+* cmfb: common-mode loop margin and step overshoot of every integrator in the filter, codes 0 and 31
 .include $ROOT/ip/integrator.spice
 .include $ROOT/benches/include/integrator_fixture.spice
 .param code=0
@@ -67,12 +67,43 @@ Ii_b3_1 0 cmo_b3_1 dc 0 ac 0
 Vi_b3_2 cmo_b3_2 cmg_b3_2 dc 0 ac 0
 Ii_b3_2 0 cmo_b3_2 dc 0 ac 0
 
+* common-mode current steps, the same current into both outputs of one integrator
+Ist_p_p 0 pp dc 0
+Ist_p_n 0 pn dc 0
+Ist_b1_1_p 0 b1v1p dc 0
+Ist_b1_1_n 0 b1v1n dc 0
+Ist_b1_2_p 0 b1p dc 0
+Ist_b1_2_n 0 b1n dc 0
+Ist_b2_1_p 0 b2v1p dc 0
+Ist_b2_1_n 0 b2v1n dc 0
+Ist_b2_2_p 0 b2p dc 0
+Ist_b2_2_n 0 b2n dc 0
+Ist_b3_1_p 0 b3v1p dc 0
+Ist_b3_1_n 0 b3v1n dc 0
+Ist_b3_2_p 0 outp dc 0
+Ist_b3_2_n 0 outn dc 0
+
 .save v(cmo_p) i(vi_p) v(cmo_b1_1) i(vi_b1_1) v(cmo_b1_2) i(vi_b1_2)
 .save v(cmo_b2_1) i(vi_b2_1) v(cmo_b2_2) i(vi_b2_2) v(cmo_b3_1) i(vi_b3_1)
 .save v(cmo_b3_2) i(vi_b3_2)
+.save v(pp) v(pn) v(b1v1p) v(b1v1n) v(b1p) v(b1n) v(b2v1p) v(b2v1n) v(b2p) v(b2n)
+.save v(b3v1p) v(b3v1n) v(outp) v(outn)
 
 .control
 set pm_deg = 1000
+set overshoot_pct = -1
+set nodes = ( p b1_1 b1_2 b2_1 b2_2 b3_1 b3_2 )
+set plus = ( pp b1v1p b1p b2v1p b2p b3v1p outp )
+set minus = ( pn b1v1n b1n b2v1n b2n b3v1n outn )
+
+* 1 uA per output (0.25 % of the load current) with a 1 ns edge at 20 ns moves the common
+* mode by about 1 to 2 mV, well inside the amplifier's linear range. the slowest tails
+* settle in about 400 ns, so the final value is the mean from 800 ns to 1 us.
+set t0 = 20n
+set t1 = 21n
+set istep = 1u
+set tsettle = 800n
+set tstop = 1u
 foreach code 0 31
   alterparam code = $code
   reset
@@ -115,9 +146,47 @@ foreach code 0 31
     destroy $run1
     destroy $curplot
   end
+
+  * closed-loop common-mode steps, one position at a time, every loop closed
+  * overshoot is the peak excursion of the output common mode beyond its final value, over
+  * the final change from the value before the step, in percent. a step with no final change
+  * has no overshoot to give, so it voids the run through a vector that does not exist.
+  set k = 1
+  repeat 7
+    set node = $nodes[$k]
+    set netp = $plus[$k]
+    set netn = $minus[$k]
+    alter ist_{$node}_p pwl = [ 0 0 $t0 0 $t1 $istep 1 $istep ]
+    alter ist_{$node}_n pwl = [ 0 0 $t0 0 $t1 $istep 1 $istep ]
+    tran 0.5n $tstop
+    alter ist_{$node}_p pwl = [ 0 0 1 0 ]
+    alter ist_{$node}_n pwl = [ 0 0 1 0 ]
+
+    let cm = (v($netp) + v($netn)) / 2
+    meas tran cm_start find cm at=$t0
+    meas tran cm_end avg cm from=$tsettle to=$tstop
+    let change = cm_end - cm_start
+    if abs(change) < 10e-6
+      echo "no final common-mode change at $node, code $code"
+      let overshoot = no_final_change
+    end
+    let overshoot = 100 * vecmax((cm - cm_end) / change)
+    let change_mv = 1e3 * change
+    echo "overshoot_{$node}_c{$code}_pct = $&overshoot"
+    echo "cm_step_{$node}_c{$code}_mv = $&change_mv"
+    if overshoot > $overshoot_pct
+      set overshoot_pct = "$&overshoot"
+      set step_worst = "$node at code $code"
+    end
+    destroy $curplot
+    let next = $k + 1
+    set k = "$&next"
+  end
 end
 echo "pm_deg = $pm_deg"
 echo "fc_mhz = $fc_mhz"
 echo "worst case: $worst"
+echo "overshoot_pct = $overshoot_pct"
+echo "worst step: $step_worst"
 .endc
 .end
