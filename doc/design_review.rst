@@ -19,7 +19,7 @@ Findings
      - Capacitors sized for twice the Gm that the bias gives, because one output's current is gm1 vid/(2D) and not gm1/(1 + gm1 Rs).
      - serious
      - Gm is defined as gm1/(2D) throughout, and ``ip/cap_arrays.py`` solves the arrays for the design Gm.
-     - gain bench prints ``gm_ms`` at the code it finds for the design Gm; cutoff row at every corner.
+     - gain bench prints ``gm_ms`` at the code of the whole filter's cutoff search; cutoff row at every corner.
    * - 2
      - The integrator loops do not suppress distortion at 5 MHz, so the filter's HD3 is close to the cell's.
      - serious
@@ -28,12 +28,12 @@ Findings
    * - 3
      - A 1 pF core unit cannot serve B3 node 1, whose total is about 1.1 pF per side.
      - serious
-     - The core unit is 0.3 pF per side and every array is its node's total less the measured parasitic (0.49 pF own output, 0.25 pF per integrator input).
+     - The core unit is 0.3 pF per side and every array is its node's total less the parasitic that the admittance bench measures (0.52 pF own output, 0.24 pF per integrator input at tt_1v20_27, in ``ip/node_admittance.toml``).
      - group_delay and cutoff rows at every corner.
    * - 4
      - Excess phase in each integrator was left out of the group-delay budget.
      - serious
-     - The arrays are predistorted for the measured gain and for an excess delay fitted to the measured Gm phase (4.8 degrees of lag at 116 MHz, 115 ps). This lag is more than the 2.2 degrees that the plan allows, and the predistortion takes it up (0.70 % deviation at tt_1v20_27).
+     - The arrays are predistorted for the loaded gain and for an excess delay taken from the Gm phase that the admittance bench measures (4.8 degrees of lag at 116 MHz, 115 ps). This lag is more than the 2.2 degrees that the plan allows, and the predistortion takes it up (0.70 % deviation at tt_1v20_27).
      - gain bench prints ``gm_phase_deg``; group_delay row.
    * - 5
      - A model without excess phase or node parasitic cannot agree within 2 %.
@@ -85,6 +85,31 @@ Findings
      - serious
      - The core is not drawn yet. The analog configuration with DRC, LVS, extraction, LU.b, spacing and the layout fault comes with it.
      - later (pending: drawn_core, analog_configuration).
+   * - 18
+     - The gain bench picked its code by Gm (7 at ss_1v14_m40, 19 at ff_1v26_85) where the filter's cutoff search picks 10 and 14, so its gain, Gm phase and cell HD3 described another operating point.
+     - serious
+     - The gain bench runs the filter's cutoff search on a whole filter in its own deck and measures at that code (12, 10 and 14 at tt, ss_1v14_m40 and ff_1v26_85). The measured section has its own DAC and bias on the same code pins, loaded by seven integrators as in the filter.
+     - gm_gain row at every corner.
+   * - 20
+     - Shared small replicas set the tails and loads, so mismatch moves the output common mode of every integrator.
+     - serious
+     - The offset bench prints the largest integrator output common-mode error at its operating point. Unmet: 42.7 mV in one of 30 samples at tt_1v20_27.
+     - project row cm_error_mismatch, 30 fixed-seed samples at typical (pending).
+   * - 21
+     - The node capacitances, gain and delay behind the arrays were typed in from an uncommitted run.
+     - serious
+     - The admittance bench measures B3 node 1 in place beside a whole filter at the filter's own code, ``make admittance`` writes ``ip/node_admittance.toml`` and ``make arrays`` solves the arrays from it. A second pass on the regenerated arrays kept code 12 and moved no array by more than 0.02 fF.
+     - cutoff and group_delay rows; with the extracted core later (pending: drawn_core).
+   * - 22
+     - The common-mode loops cross over at 7.5 to 24 MHz, and the node-1 loops opened at cmo have a right-half-plane pole, so a Bode margin alone does not prove stability.
+     - moderate
+     - The cmfb bench also steps 1 uA of common-mode current into each integrator's outputs in the closed filter at codes 0 and 31. Every step settles, but B3 node 1 overshoots 35.2 % at tt_1v20_27 against the 20 % of the row.
+     - project row cmfb_step_overshoot at every corner (pending).
+   * - 23
+     - Mismatch adds even harmonics that no corner shows.
+     - moderate
+     - The thd bench prints HD2 as well. The worst of 10 samples at tt_1v20_27 is -45.9 dBc (HD2 up to -50.8 dBc).
+     - project row thd_mismatch, 10 fixed-seed samples at typical.
 
 Departures from the plan
 ------------------------
