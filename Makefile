@@ -4,7 +4,7 @@ CORNER ?= tt_1v20_27
 CONFIG := signoff/outgmc7.toml
 PYTHON ?= python3
 
-.PHONY: all tables arrays sim test signoff budget layout drc lvs pex model sweeps datasheet
+.PHONY: all tables arrays sim degeneration test signoff budget layout drc lvs pex model sweeps datasheet
 
 all: test signoff
 
@@ -16,6 +16,9 @@ arrays:
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+degeneration:
+	$(PYTHON) benches/degeneration.py
 
 test:
 	$(PYTHON) -m pytest -q tests

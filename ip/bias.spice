@@ -37,10 +37,12 @@ XNK1 vcas vcas dk vss sg13_lv_nmos w=4.8u l=0.26u ng=2 ad=0.912p as=1.632p pd=5.
 XNK2 dk dk sk vss sg13_lv_nmos w=80u l=1u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 XRK sk vss vss rppd w=0.5u l=39u
 
-* divider bias: triode replica as a diode on the tail-drain resistor, 10 uA; rises with the code so Rs falls as gm1 rises
+* divider bias: triode replica as a diode on a resistor, 10 uA; rises with the code so Rs falls as gm1 rises
+* a 30 um resistor keeps vsdc at or below vdd - 0.15 V at code 31 on the slow corners, where XPS
+* runs out of headroom; the triode width takes up the lower gate voltage at the typical code
 XPS vsdc vbp vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XNS1 vsdc vsdc ss vss sg13_lv_nmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRS ss vss vss rppd w=0.5u l=36.5u
+XRS ss vss vss rppd w=0.5u l=30u
 
 * wires, 0.1 fF/um over the filter: gate lines 400 um, local nodes 20 um
 Cw_vbp vbp vss 40f

@@ -13,12 +13,18 @@ XP2 outn vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=17.1p pd=86.08u p
 XP3 outp cmg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XP4 outn cmg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
-* degeneration dividers, one third of the output to the triode gates, 3 Mohm each
-* so that the fourteen dividers draw about 1.3 uA from the vsdc replica
-XRD1P vsdc sdcp vss rhigh w=0.5u l=340u
+* degeneration dividers, 2.2 Mohm each, a tenth of the output on the triode gates
+* the gates sit near vsdc for the largest gate-source voltage. The differential part of the
+* output cancels between the two parallel triode devices, so a larger share buys no linearity.
+XRD1P vsdc sdcp vss rhigh w=0.5u l=75.5u
 XRD2P sdcp outp vss rhigh w=0.5u l=680u
-XRD1N vsdc sdcn vss rhigh w=0.5u l=340u
+XRD1N vsdc sdcn vss rhigh w=0.5u l=75.5u
 XRD2N sdcn outn vss rhigh w=0.5u l=680u
+
+* compensation across the output legs, about 10 fF against about 90 fF on each gate node
+* (rhigh ends, two triode gates, wire), keeps the division flat past 50 MHz; without it the pole is near 9 MHz
+XCD2P sdcp outp cap_cmim w=2.4u l=2.4u
+XCD2N sdcn outn cap_cmim w=2.4u l=2.4u
 
 * common-mode sense, 300 kohm per side, bypassed to keep the sense pole far above crossover
 XRSP outp cms vss rhigh w=0.5u l=100u
@@ -32,9 +38,9 @@ XA cms vcmref cmo vbn vdd vss cmfb_amp
 XCUP outp vss cap_cmim w=14.1u l=14.1u
 XCUN outn vss cap_cmim w=14.1u l=14.1u
 
-* wires, 0.1 fF/um; bypass bottom plates on cms at 2 % of 30 fF
-Cw_outp outp vss 6f
-Cw_outn outn vss 6f
+* wires, 0.1 fF/um; bypass bottom plates on cms at 2 % of 30 fF, compensation bottom plates on the outputs
+Cw_outp outp vss 7f
+Cw_outn outn vss 7f
 Cw_sdcp sdcp vss 3f
 Cw_sdcn sdcn vss 3f
 Cw_cms cms vss 3.2f
