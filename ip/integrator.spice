@@ -38,9 +38,9 @@ XA cms vcmref cmo vbn vdd vss cmfb_amp
 XCUP outp vss cap_cmim w=14.1u l=14.1u
 XCUN outn vss cap_cmim w=14.1u l=14.1u
 
-* wires, 0.1 fF/um; bypass bottom plates on cms at 2 % of 30 fF, compensation bottom plates on the outputs
-Cw_outp outp vss 7f
-Cw_outn outn vss 7f
+* wires, 0.1 fF/um; bypass bottom plates on cms at 2 % of 30 fF, compensation bottom plates (2 % of 10 fF) on the outputs
+Cw_outp outp vss 6.2f
+Cw_outn outn vss 6.2f
 Cw_sdcp sdcp vss 3f
 Cw_sdcn sdcn vss 3f
 Cw_cms cms vss 3.2f
