@@ -41,3 +41,19 @@ With the cmfb tail following the DAC, the end codes still missed 30 mV at ff_1v2
 ## Code search stopped by a filter with no cutoff
 
 The first planted fault (swapped cmfb inputs) rails the outputs, so the search's measure found no -3 dB point and the run ended with an error, which does not count as a catch. A failed measure now reads as 0 Hz and the search ends at code 31, so the startup bench runs and reports the error.
+
+## Degeneration control case at another operating point
+
+The first comparison without the signal control moved the output end of each divider to the common-mode sense node cms. The divider current then ran through the 300 kohm sense resistors, the common-mode loop held cms at vcmref, and the outputs settled about 21 mV lower (scratch operating-point deck, tt_1v20_27, code 12). The cutoff at a given code rose by about 4 %, so the best code fell from 12 to 10 at tt_1v20_27, from 10 to 8 at ss_1v14_m40 and from 14 to 12 at ff_1v26_85. The 0.86 dB that this case showed at 300 mVppd (-34.63 against -33.77 dBc at tt_1v20_27) came from the lower code. The control case of `make degeneration` now ties sdcp to sdcn, so every element stays in place and the operating point is the design's. On the netlists of commit 1be6f76 it agrees with the design within 0.01 dB at every corner and amplitude (benches/degeneration.py run on that commit).
+
+## Stretch THD at 300 mVppd, attempt 1 of 3: flat divider at one third
+
+The divider's pole sat near 2 MHz (0.67 Mohm against about 110 fF on each gate node), and the gates received 0.134 of the output at -66 degrees at 5 MHz instead of a third (scratch AC deck, tt_1v20_27, code 12). A 5.7 um cap_cmim (about 50 fF) across each 2 Mohm leg made the division flat within 0.2 % to 50 MHz. THD at 300 mVppd became -34.47, -31.62 and -32.46 dBc at tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (codes 12, 10 and 14) against -34.63, -31.79 and -32.51 dBc before, and -40.52 dBc at ss_1v14_85 (code 31). At 150 mVppd it gave -47.93, -45.74 and -45.59 dBc, so margin was lost (benches/degeneration.py on the attempt's netlist, not committed). The attempt missed because the triode devices are in parallel: opposite gate signals cancel in their summed conductance, so a control that reaches the gates at every frequency has nothing to add. The flat divider also passes a third of the output common mode at the second harmonic to the gates, and that component is in antiphase with the rise of the source common mode (scratch transient deck, B3 node 2), which strengthens the compression slightly.
+
+## Stretch THD at 300 mVppd, attempt 2 of 3: larger gate-source voltage
+
+Section 2 of "A wide-input-range OTA with output-signal-controlled source degeneration, and its application to a linear-phase low-pass filter" ties the triode device's linear range to its gate-source voltage (equation 3, figure 5) and sets the gate bias apart from the output bias with a two-resistor divider (figure 7). The output share of the divider was cut from a third to a tenth (0.22 Mohm from vsdc, 2 Mohm from the output), which raised the gates by 57 mV at tt_1v20_27 and 41 mV at ss_1v14_m40. A 2.4 um cap_cmim (about 10 fF) keeps the division flat, and the triode devices were narrowed to hold Gm at the same codes. With the vsdc replica unchanged (3.35 um devices) THD at 300 mVppd was -34.72, -31.90 and -32.58 dBc at tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (codes 12, 10 and 15). vsdc still exceeded vdd - 0.15 V at code 31 on the slow corners, so the replica resistor XRS was shortened from 36.5 to 30 um and the devices widened to 3.55 um, which leaves the gates 39 mV and 21 mV above the first cut. That configuration is kept. In the runs of commit 086a0a2 it gives -34.63, -32.16 and -32.47 dBc at 300 mVppd (codes 12, 10 and 14), -40.28 dBc at ss_1v14_85 (code 31), and -48.15, -46.28, -45.64 and -53.38 dBc at 150 mVppd (`make degeneration`). Power is 6.86 mW at tt_1v20_27 (power bench). The row is missed by about 5.4 dB at tt_1v20_27 because the pair sets the limit, not the triode devices. With an ideal 590 ohm resistor in their place the filter gives -35.67 dBc at 300 mVppd (scratch transient deck, tt_1v20_27, code 12).
+
+## Stretch THD at 300 mVppd, attempt 3 of 3: longer triode devices
+
+In a cell with its outputs held, the source common mode rises with the square of the signal and lowers the triode conductance, and gates that follow it bring back about 1.5 dB (scratch cell deck). A longer device couples its gate to its channel more strongly through its own gate capacitance, so the devices were made 5.7 um by 1 um (compensation 3.6 um) on the divider of attempt 2 before the XRS change. THD at 300 mVppd was -34.75, -29.76 and -32.79 dBc at tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (codes 12, 7 and 17), and -41.12 dBc at ss_1v14_85. At 150 mVppd it was -48.31, -44.37 and -46.00 dBc (benches/degeneration.py on the attempt's netlist, not committed). The gain at tt_1v20_27 was 0.03 dB. In the filter the second harmonic of the source common mode is about half that of the held cell at the same swing (1.2 mV at B3 node 2, scratch transient deck), because the input common mode of each cell carries part of it in antiphase. At ss_1v14_m40 the longer device holds its conductance better than the 0.5 um device, so Gm was reached three codes lower, with less tail current and 2 dB worse THD. The row stays pending with the figures of attempt 2.
