@@ -7,7 +7,7 @@ PYTHON ?= python3
 ADMITTANCE_CORNER := tt_1v20_27
 ADMITTANCE_LOG := build/signoff/outgmc7.sim.admittance/spec/admittance/$(ADMITTANCE_CORNER)/run.log
 
-.PHONY: all tables admittance arrays sim test signoff budget layout drc lvs pex model sweeps datasheet
+.PHONY: all tables admittance arrays sim degeneration test signoff budget layout drc lvs pex model sweeps datasheet
 
 all: test signoff
 
@@ -23,6 +23,9 @@ arrays:
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+degeneration:
+	$(PYTHON) benches/degeneration.py
 
 test:
 	$(PYTHON) -m pytest -q tests
