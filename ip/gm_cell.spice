@@ -15,10 +15,10 @@ XMC2 outp vcas dp vss sg13_lv_nmos w=72u l=0.26u ng=12 ad=13.68p as=15.48p pd=76
 XB1 dn vbp vdd vdd sg13_lv_pmos w=17.5u l=1u ng=5 ad=3.85p as=3.85p pd=23.2u ps=23.2u
 XB2 dp vbp vdd vdd sg13_lv_pmos w=17.5u l=1u ng=5 ad=3.85p as=3.85p pd=23.2u ps=23.2u
 
-* triode degeneration (L 0.5u); 6 um puts Gm at 0.85 mS with vsdc near 0.76 V at tt, which
+* triode degeneration (L 0.5u); 5.2 um puts Gm at 0.85 mS with vsdc near 0.75 V at tt, which
 * leaves vsdc below vdd - 0.15 V at ss_1v14_85 code 31
-XMR1 sp sdcp sn vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-XMR2 sn sdcn sp vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XMR1 sp sdcp sn vss sg13_lv_nmos w=5.2u l=0.5u ng=2 ad=0.988p as=1.768p pd=5.96u ps=11.76u
+XMR2 sn sdcn sp vss sg13_lv_nmos w=5.2u l=0.5u ng=2 ad=0.988p as=1.768p pd=5.96u ps=11.76u
 
 * tails, gm/ID 20 at 1.26 uA/um (L 0.5u): saturated down to 0.1 V drain
 XMT1 sp vtail vss vss sg13_lv_nmos w=160u l=0.5u ng=32 ad=30.4p as=31.9p pd=172.2u ps=182.8u
