@@ -12,8 +12,4 @@ XPB out out vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=1 ad=1.088p as=1.088p pd=7.08u
 
 * tail, 50 uA at code 13 from a copy of the dac current (L 0.5u, gm/ID 16)
 XMT st vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-
-* wires, 0.1 fF/um: 20 um each
-Cw_da da vss 2f
-Cw_st st vss 2f
 .ends cmfb_amp

@@ -17,10 +17,4 @@ XMR2 sn sdcn sp vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=
 * tails, gm/ID 20 at 1.26 uA/um (L 0.5u): saturated down to 0.1 V drain
 XMT1 sp vtail vss vss sg13_lv_nmos w=160u l=0.5u ng=32 ad=30.4p as=31.9p pd=172.2u ps=182.8u
 XMT2 sn vtail vss vss sg13_lv_nmos w=160u l=0.5u ng=32 ad=30.4p as=31.9p pd=172.2u ps=182.8u
-
-* wires, 0.1 fF/um: sources 30 um, drains 20 um, outputs counted in the integrator
-Cw_sp sp vss 3f
-Cw_sn sn vss 3f
-Cw_dp dp vss 2f
-Cw_dn dn vss 2f
 .ends gm_cell

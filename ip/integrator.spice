@@ -31,12 +31,4 @@ XA cms vcmref cmo vbn vdd vss cmfb_amp
 * core unit capacitor, 0.3 pF per side
 XCUP outp vss cap_cmim w=14.1u l=14.1u
 XCUN outn vss cap_cmim w=14.1u l=14.1u
-
-* wires, 0.1 fF/um; bypass bottom plates on cms at 2 % of 30 fF
-Cw_outp outp vss 6f
-Cw_outn outn vss 6f
-Cw_sdcp sdcp vss 3f
-Cw_sdcn sdcn vss 3f
-Cw_cms cms vss 3.2f
-Cw_cmg cmg vss 3f
 .ends integrator
