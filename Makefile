@@ -23,6 +23,18 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-budget layout drc lvs pex model sweeps datasheet:
+layout:
+	$(PYTHON) layout/integrator.py
+
+drc:
+	signoff run signoff/integrator.toml --only drc
+
+lvs:
+	signoff run signoff/integrator.toml --only lvs
+
+pex:
+	signoff extract signoff/integrator.toml integrator
+
+budget model sweeps datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@false

@@ -1,0 +1,694 @@
+"""Draws the outgmc7 integrator core from the kit's PCells into build/layout/integrator.gds."""
+
+import json
+import math
+import os
+import struct
+import subprocess
+import sys
+import zlib
+from collections import defaultdict
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout"
+PICTURE = ROOT / "doc" / "integrator_layout.png"
+
+# sizes as in ip/gm_cell.spice, ip/integrator.spice and ip/cmfb_amp.spice, in um
+SIZES = {
+    "pair": {"w": 250, "l": 0.13, "ng": 50},          # XM1 XM2
+    "cascode": {"w": 48, "l": 0.26, "ng": 8},         # XMC1 XMC2
+    "triode": {"w": 4, "l": 0.5, "ng": 2},            # XMR1 XMR2
+    "tail": {"w": 160, "l": 0.5, "ng": 32},           # XMT1 XMT2
+    "load": {"w": 80, "l": 1.0, "ng": 16},            # XP1 XP2
+    "load_cm": {"w": 10, "l": 0.5, "ng": 2},          # XP3 XP4
+    "cmfb_pair": {"w": 12, "l": 0.26, "ng": 2},       # XA.XMA XA.XMB
+    "cmfb_load": {"w": 3.2, "l": 0.5, "ng": 1},       # XA.XPA XA.XPB
+    "cmfb_tail": {"w": 20, "l": 0.5, "ng": 4},        # XA.XMT
+    "divider_low": {"w": 0.5, "l": 340},              # XRD1P XRD1N
+    "divider_high": {"w": 0.5, "l": 680},             # XRD2P XRD2N
+    "sense": {"w": 0.5, "l": 100},                    # XRSP XRSN
+    "bypass": {"w": 4.5, "l": 4.5},                   # XCBP XCBN
+    "core_cap": {"w": 14.1, "l": 14.1},               # XCUP XCUN
+}
+
+# how the devices are cut into pieces
+PAIR_PIECE = 25        # fingers of one input-pair piece, two rows of pieces in a cross-quad
+CASCODE_PIECE = 2      # fingers of one cascode piece
+TAIL_ROWS = 2
+LOAD_ROWS = 2
+RESISTOR_PIECE = 50    # longest resistor piece; the pieces of one resistor are equal
+
+GRID = 0.005
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+LABEL_TYPE = 25
+
+# rows of pieces
+GAP = 0.6              # between pieces in a row and between rows
+STRIPE = 0.26          # source and drain metal, wide enough for Via1
+STRAP_SPACE = 0.3
+GATE_STRAP = 0.4
+GATE_PITCH = 0.7
+TRUNK = 0.5
+TRUNK_PITCH = 1.2
+BUS = 0.6
+BUS_PITCH = 1.2
+TIE = 1.0              # ptap1 and ntap1 width; ntap1 needs 1 um for NBL.a
+RESISTOR_PITCH = 0.85  # implants and blocks of neighbours overlap, so they merge
+CAP_SPACE = 1.5
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def box(x0, y0, x1, y1):
+    return (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+
+
+def shifted(shape, dx, dy):
+    return box(shape[0] + dx, shape[1] + dy, shape[2] + dx, shape[3] + dy)
+
+
+def overlap(a, b):
+    found = (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
+    return found if found[0] < found[2] and found[1] < found[3] else None
+
+
+@dataclass
+class Cut:
+    layer: tuple
+    size: float
+    space: float
+    array_space: float  # where the array has more than `most` rows and columns
+    most: int
+    lower: tuple        # (least enclosure, endcap) of the metal below
+    upper: tuple
+
+
+CUTS = {
+    "m1": Cut((19, 0), 0.19, 0.22, 0.29, 3, (0.01, 0.05), (0.005, 0.05)),
+    "m2": Cut((29, 0), 0.19, 0.22, 0.29, 3, (0.005, 0.05), (0.005, 0.05)),
+    "m3": Cut((49, 0), 0.19, 0.22, 0.29, 3, (0.005, 0.05), (0.005, 0.05)),
+    "m4": Cut((66, 0), 0.19, 0.22, 0.29, 3, (0.005, 0.05), (0.005, 0.05)),
+    "m5": Cut((125, 0), 0.42, 0.42, 0.42, 99, (0.1, 0.1), (0.42, 0.42)),
+}
+
+
+# kit PCells, made one at a time by the klayout module of $PYTHON_EXE
+
+MAKER = r"""
+import json, sys
+sys.path[:0] = [sys.argv[1] + "/python", sys.argv[1] + "/python/pycell4klayout-api/source/python"]
+import pya
+import sg13g2_pycell_lib
+name, params, path, key = json.loads(sys.argv[2])
+layout = pya.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell(name, "SG13_dev", params)
+if cell is None:
+    sys.exit(f"SG13_dev has no PCell {name}")
+top = layout.create_cell(key)
+top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
+top.flatten(True)
+layout.write(path)
+"""
+
+
+class Device:
+    """One kit PCell, flattened: its shapes by layer as boxes, relative to its origin."""
+
+    def __init__(self, key, cell, shapes):
+        self.key, self.cell, self.shapes = key, cell, shapes
+
+    def boxes(self, layer):
+        return sorted(set(self.shapes.get(LAYERS.get(layer, layer), [])))
+
+    def extent(self, layer):
+        found = self.boxes(layer)
+        return (min(b[0] for b in found), min(b[1] for b in found), max(b[2] for b in found), max(b[3] for b in found))
+
+
+class Layout:
+    def __init__(self, gdstk):
+        self.gdstk = gdstk
+        self.library = gdstk.Library("outgmc7", unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell("integrator")
+        self.devices = {}
+        self.metal = defaultdict(list)   # metal: [(net, box)]
+        self.labels = []
+        self.kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+    def pcell(self, name, **params):
+        key = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items())).replace(".", "p").replace("u", "")
+        if key not in self.devices:
+            path = OUT / "pcells" / f"{key}.gds"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.unlink(missing_ok=True)
+            python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+            env = dict(os.environ, KLAYOUT_PATH=str(self.kit))
+            subprocess.run([python, "-c", MAKER, str(self.kit), json.dumps([name, params, str(path), key])],
+                           check=True, env=env, stdout=subprocess.DEVNULL)
+            cell = self.gdstk.read_gds(str(path)).cells[0]
+            shapes = defaultdict(list)
+            for polygon in cell.polygons:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                shapes[polygon.layer, polygon.datatype].append(box(x0, y0, x1, y1))
+            self.library.add(cell)
+            self.devices[key] = Device(key, cell, shapes)
+        return self.devices[key]
+
+    def place(self, device, x, y):
+        self.top.add(self.gdstk.Reference(device.cell, (snap(x), snap(y))))
+
+    def rect(self, layer, shape, net=None):
+        if layer in METALS:
+            self.metal[layer].append((net, shape))
+        else:
+            self.top.add(self.gdstk.rectangle(shape[:2], shape[2:], *LAYERS[layer]))
+
+    def label(self, net, layer, point):
+        self.labels.append((net, layer, point))
+
+    def write(self, path):
+        for layer, shapes in self.metal.items():
+            for _, shape in shapes:
+                self.top.add(self.gdstk.rectangle(shape[:2], shape[2:], *LAYERS[layer]))
+        self.vias()
+        for net, layer, (x, y) in self.labels:
+            self.top.add(self.gdstk.Label(net, (snap(x), snap(y)), layer=LAYERS[layer][0], texttype=LABEL_TYPE))
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.library.write_gds(str(path))
+
+    # a via array wherever two metals of one net overlap
+    def vias(self):
+        for lower, upper in zip(METALS, METALS[1:]):
+            cut, placed = CUTS[lower], Spaced(CUTS[lower])
+            above = defaultdict(list)
+            for net, shape in self.metal[upper]:
+                above[net].append(shape)
+            for net, shape in self.metal[lower]:
+                for other in above.get(net, []) if net else []:
+                    if overlap(shape, other):
+                        for via in array(cut, shape, other):
+                            placed.add(via)
+            for via in placed.boxes:
+                self.top.add(self.gdstk.rectangle(via[:2], via[2:], *cut.layer))
+
+
+class Spaced:
+    """Cuts of one layer, each kept only if it keeps its space to those before it."""
+
+    def __init__(self, cut):
+        self.cut, self.boxes, self.buckets = cut, [], defaultdict(list)
+
+    def add(self, via):
+        reach = self.cut.array_space
+        keys = [(i, j) for i in range(int(via[0] // 2) - 1, int(via[2] // 2) + 2) for j in range(int(via[1] // 2) - 1, int(via[3] // 2) + 2)]
+        for key in keys:
+            for other in self.buckets[key]:
+                if other[0] - reach < via[2] and via[0] < other[2] + reach and other[1] - reach < via[3] and via[1] < other[3] + reach:
+                    if not (other[0] >= via[2] + self.cut.space - 1e-6 or via[0] >= other[2] + self.cut.space - 1e-6
+                            or other[1] >= via[3] + self.cut.space - 1e-6 or via[1] >= other[3] + self.cut.space - 1e-6):
+                        return
+        self.boxes.append(via)
+        self.buckets[int(via[0] // 2), int(via[1] // 2)].append(via)
+
+
+def array(cut, lower, upper):
+    """The largest array of cuts that both metals enclose, centred in their overlap."""
+    best = []
+    for low in (cut.lower, cut.lower[::-1]):
+        for high in (cut.upper, cut.upper[::-1]):
+            inner = overlap(box(lower[0] + low[0] + GRID, lower[1] + low[1] + GRID, lower[2] - low[0] - GRID, lower[3] - low[1] - GRID),
+                            box(upper[0] + high[0] + GRID, upper[1] + high[1] + GRID, upper[2] - high[0] - GRID, upper[3] - high[1] - GRID))
+            if not inner:
+                continue
+            width, height = inner[2] - inner[0], inner[3] - inner[1]
+            for space in (cut.space, cut.array_space):
+                columns = math.floor((width + space) / (cut.size + space) + 1e-9)
+                rows = math.floor((height + space) / (cut.size + space) + 1e-9)
+                if columns <= cut.most or rows <= cut.most:
+                    break
+            if columns * rows <= len(best):
+                continue
+            x0 = snap((inner[0] + inner[2]) / 2 - (columns * cut.size + (columns - 1) * space) / 2)
+            y0 = snap((inner[1] + inner[3]) / 2 - (rows * cut.size + (rows - 1) * space) / 2)
+            best = [box(x0 + i * (cut.size + space), y0 + j * (cut.size + space),
+                        x0 + i * (cut.size + space) + cut.size, y0 + j * (cut.size + space) + cut.size)
+                    for i in range(columns) for j in range(rows)]
+    return best
+
+
+# rows of MOS pieces
+
+@dataclass
+class Row:
+    x0: float
+    x1: float
+    y: float
+    top: float
+
+
+def shared(drains, source, gate, dummies=True):
+    """Fingers of one gate on both sides of each drain, sources shared; dummy fingers at both ends."""
+    stripes, gates = [source], []
+    for drain in drains:
+        stripes += [drain, source]
+        gates += [gate, gate]
+    if dummies:
+        stripes, gates = [source, *stripes, source], [source, *gates, source]
+    return stripes, gates
+
+
+def alternating(fingers, source, drain, gate):
+    return [source if i % 2 == 0 else drain for i in range(fingers + 1)], [gate] * fingers
+
+
+def dummy(rail):
+    return [rail, rail], [rail]
+
+
+def abba(count, a, b, flip=False):
+    return [a if (i % 4 in (0, 3)) != flip else b for i in range(count)]
+
+
+def fingers_of(size):
+    return snap(size["w"] / size["ng"])
+
+
+def mos_row(lay, kind, w, pieces, centre, y, span, rails=None):
+    """Place pieces [(l, stripes, gates)] centred on centre with their active from y.
+
+    Source and drain straps (Metal2) run over the active and gate straps above it, all across span;
+    those of the rails reach out to rails[net] instead."""
+    made = [(lay.pcell(kind, w=f"{snap(w * len(gates)):g}u", l=f"{l:g}u", ng=str(len(gates))), stripes, gates)
+            for l, stripes, gates in pieces]
+    width = sum(device.extent("activ")[2] for device, _, _ in made) + GAP * (len(made) - 1)
+    x, sd_nets, gate_nets, bars = snap(centre - width / 2), [], [], []
+    first = x
+    for device, stripes, gates in made:
+        lay.place(device, x, y)
+        metal, poly = device.boxes("m1"), device.boxes("poly")
+        metal = sorted({(b[0], b[2]) for b in metal})
+        poly = sorted({(b[0], b[2]) for b in poly})
+        assert len(metal) == len(stripes) and len(poly) == len(gates), (device.key, len(metal), len(poly))
+        for (left, right), net in zip(metal, stripes):
+            middle = x + (left + right) / 2
+            lay.rect("m1", box(middle - STRIPE / 2, y, middle + STRIPE / 2, y + w), net)
+            sd_nets += [net] * (net not in sd_nets)
+        start = 0
+        for end in range(1, len(gates) + 1):
+            if end < len(gates) and gates[end] == gates[start]:
+                continue
+            bars.append((x + poly[start][0], x + poly[end - 1][1], gates[start]))
+            gate_nets += [gates[start]] * (gates[start] not in gate_nets)
+            start = end
+        x = snap(x + device.extent("activ")[2] + GAP)
+    rails = rails or {}
+
+    def strap(net, y0, y1):
+        left, right = rails.get(net, span)
+        lay.rect("m2", box(left, y0, right, y1), net)
+
+    pitch = (w + STRAP_SPACE) / len(sd_nets)
+    assert pitch - STRAP_SPACE >= 0.29, f"{len(sd_nets)} straps over {w} um"
+    for n, net in enumerate(sd_nets):
+        strap(net, y + n * pitch, y + n * pitch + pitch - STRAP_SPACE)
+    gate_y = {net: snap(y + w + 0.66 + n * GATE_PITCH) for n, net in enumerate(gate_nets)}
+    for net, low in gate_y.items():
+        strap(net, low, low + GATE_STRAP)
+
+    # gates joined by a poly bar over each run of fingers, contacted and taken up to their strap
+    for left, right, net in bars:
+        grow = max(0, (0.30 - (right - left)) / 2)
+        left, right = snap(left - grow), snap(right + grow)
+        lay.rect("poly", box(left, y + w + 0.18, right, y + w + 0.48))
+        count = math.floor((right - left - 0.14 + 0.18) / 0.34 + 1e-9)
+        start = snap((left + right) / 2 - (count * 0.16 + (count - 1) * 0.18) / 2)
+        for n in range(count):
+            lay.rect("cont", box(start + n * 0.34, y + w + 0.25, start + n * 0.34 + 0.16, y + w + 0.41))
+        lay.rect("m1", box(start - 0.05, y + w + 0.20, start + count * 0.34 - 0.18 + 0.05, y + w + 0.46), net)
+        middle = (left + right) / 2
+        lay.rect("m1", box(middle - STRIPE / 2, y + w + 0.20, middle + STRIPE / 2, gate_y[net] + GATE_STRAP), net)
+    top = max(gate_y.values()) + GATE_STRAP
+    return Row(first, snap(first + width), y, snap(top))
+
+
+def rows_up(lay, kind, specs, centre, y, span, rails=None):
+    """Stack rows [(finger width, pieces)] from y; returns the rows."""
+    found = []
+    for w, pieces in specs:
+        found.append(mos_row(lay, kind, w, pieces, centre, y, span, rails))
+        y = snap(found[-1].top + GAP)
+    return found
+
+
+def row_width(lay, kind, w, pieces):
+    made = [lay.pcell(kind, w=f"{snap(w * len(gates)):g}u", l=f"{l:g}u", ng=str(len(gates))) for l, _, gates in pieces]
+    return sum(device.extent("activ")[2] for device in made) + GAP * (len(made) - 1)
+
+
+def tie(lay, kind, x, y0, y1):
+    """A ptap1 or ntap1 column; its Metal1 is the rail."""
+    device = lay.pcell(kind, w=f"{TIE:g}u", l=f"{snap(y1 - y0):g}u")
+    lay.place(device, x, y0)
+    lay.rect("m1", shifted(device.extent("m1"), x, y0), "vss" if kind == "ptap1" else "vdd")
+
+
+def rail_column(lay, net, x, y0, y1):
+    """Metal2 and Metal3 over a tie column, which the rows' rail straps reach."""
+    for metal in ("m2", "m3"):
+        lay.rect(metal, box(x + 0.08, y0 + 0.16, x + TIE - 0.08, y1 - 0.16), net)
+
+
+def trunks(lay, nets, centre, y0, y1):
+    """Metal3 trunks, one for each net, side by side around centre."""
+    places = {}
+    for n, net in enumerate(nets):
+        x = snap(centre + (n - (len(nets) - 1) / 2) * TRUNK_PITCH)
+        lay.rect("m3", box(x - TRUNK / 2, y0, x + TRUNK / 2, y1), net)
+        places[net] = x
+    return places
+
+
+@dataclass
+class Group:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    places: dict
+
+
+# groups
+
+def gm_cell(lay, name, inp, inn, left, y):
+    """One gm cell right of a tie column whose left edge is at left; returns the group with its own span."""
+    pair, cascode, triode, tail = (SIZES[key] for key in ("pair", "cascode", "triode", "tail"))
+    sp, sn, dp, dn = (f"{name}_{net}" for net in ("sp", "sn", "dp", "dn"))
+
+    tails = []
+    for row in range(TAIL_ROWS):
+        drains = abba(tail["ng"] // TAIL_ROWS, sp, sn, flip=row % 2)
+        tails.append((fingers_of(tail), [(tail["l"], *shared(drains, "vss", "vtail"))]))
+    degeneration = [(triode["l"], *dummy("vss")),
+                    (triode["l"], [sp if i % 2 == 0 else sn for i in range(2 * triode["ng"] + 1)], abba(2 * triode["ng"], "sdcp", "sdcn")),
+                    (triode["l"], *dummy("vss"))]
+    pieces = pair["ng"] // PAIR_PIECE
+    assert pieces % 2 == 0 and pair["ng"] % PAIR_PIECE == 0
+    a, b = alternating(PAIR_PIECE, sp, dn, inp), alternating(PAIR_PIECE, sn, dp, inn)
+    pairs = [(fingers_of(pair), [(pair["l"], *dummy("vss"))] + [(pair["l"], *(a if (n + row) % 2 == 0 else b)) for n in range(pieces)]
+              + [(pair["l"], *dummy("vss"))]) for row in range(2)]
+    first, second = alternating(CASCODE_PIECE, dn, "outn", "vcas"), alternating(CASCODE_PIECE, dp, "outp", "vcas")
+    cascodes = [(cascode["l"], *(first if kind == 0 else second)) for kind in abba(2 * cascode["ng"] // CASCODE_PIECE, 0, 1)]
+    cascodes = [(fingers_of(cascode), [(cascode["l"], *dummy("vss"))] + cascodes + [(cascode["l"], *dummy("vss"))])]
+    specs = tails + [(fingers_of(triode), degeneration)] + pairs + cascodes
+
+    nets = ["outp", dp, sp, inp, "sdcp", "vtail", "vcas", "sdcn", inn, sn, dn, "outn"]
+    width = max(max(row_width(lay, "nmos", w, p) for w, p in specs), len(nets) * TRUNK_PITCH + 1)
+    x0 = snap(left + TIE + GAP)
+    span = (x0, snap(x0 + width))
+    rails = {"vss": (snap(left + 0.1), snap(span[1] + GAP + TIE - 0.1))}
+    rows = rows_up(lay, "nmos", specs, (span[0] + span[1]) / 2, y, span, rails)
+    top = rows[-1].top
+    places = trunks(lay, nets, (span[0] + span[1]) / 2, y - 0.5, top + 0.5)
+    return Group(span[0], y - 0.5, span[1], top + 0.5, places)
+
+
+def nmos_ties(lay, columns, y0, y1):
+    for x in columns:
+        tie(lay, "ptap1", x, y0, y1)
+
+
+def spread(counts):
+    """Indices in proportion to counts, each as evenly spread as it can be."""
+    used, order = [0] * len(counts), []
+    for step in range(sum(counts)):
+        wanted = [count * (step + 1) / sum(counts) - done for count, done in zip(counts, used)]
+        pick = wanted.index(max(wanted))
+        used[pick] += 1
+        order.append(pick)
+    return order
+
+
+def pieces_of(size, longest):
+    count = math.ceil(size["l"] / longest - 1e-9)
+    return count, round(size["l"] / count, 2)
+
+
+def resistor_array(lay, chains, order, x, y, dummies=2):
+    """rhigh pieces side by side in order, the pieces of each chain [(name, from, to, pieces, l)] in series.
+
+    Links between pieces run on Metal2 rows below and above the array, one row for each chain and side.
+    The ends of the chains and the dummies come up on Metal3 trunks across the array."""
+    width = SIZES["divider_low"]["w"]
+    slots = ["dummy"] * dummies + list(order) + ["dummy"] * dummies
+    devices = {n: lay.pcell("rhigh", w=f"{width:g}u", l=f"{chain[4]:g}u", b="0") for n, chain in enumerate(chains)}
+    devices["dummy"] = devices[0]
+    tallest = max(chain[4] for chain in chains)
+    ends, positions = {}, defaultdict(list)
+    for slot, what in enumerate(slots):
+        positions[what].append(slot)
+    for n, (name, start, finish, count, _) in enumerate(chains):
+        where = positions[n]
+        assert len(where) == count
+        ends[where[0], "bottom"] = ("net", start)
+        for k in range(count - 1):
+            side = "top" if k % 2 == 0 else "bottom"
+            ends[where[k], side] = ends[where[k + 1], side] = ("link", f"{name}_{k}", n)
+        ends[where[-1], "top" if count % 2 else "bottom"] = ("net", finish)
+    for slot in positions["dummy"]:
+        ends[slot, "bottom"] = ends[slot, "top"] = ("net", "vss")
+
+    low = snap(y - 0.41 - 0.85 - (len(chains) - 1) * 0.7 - 0.4)
+    high = snap(y + tallest + 0.41 + 0.85 + (len(chains) - 1) * 0.7 + 0.4)
+    links = defaultdict(list)
+    for slot, what in enumerate(slots):
+        device = devices[what]
+        left = snap(x + slot * RESISTOR_PITCH)
+        lay.place(device, left, y)
+        middle = snap(left + width / 2)
+        pads = sorted(device.boxes("m1"), key=lambda b: b[1])
+        for side, pad in zip(("bottom", "top"), (shifted(pads[0], left, y), shifted(pads[-1], left, y))):
+            end = ends[slot, side]
+            lay.rect("m1", pad, end[1])
+            if end[0] == "net":
+                lay.rect("m2", box(middle - 0.25, pad[1] - 0.12, middle + 0.25, pad[3] + 0.12), end[1])
+                lay.rect("m3", box(middle - TRUNK / 2, low, middle + TRUNK / 2, high), end[1])
+                continue
+            row = end[2]
+            if side == "bottom":
+                row_top = snap(y - 0.41 - 0.85 - row * 0.7)
+                lay.rect("m1", box(middle - STRIPE / 2, row_top - GATE_STRAP, middle + STRIPE / 2, pad[3]), end[1])
+                links[end[1]].append((middle, row_top - GATE_STRAP, row_top))
+            else:
+                row_bottom = snap(y + tallest + 0.41 + 0.85 + row * 0.7)
+                lay.rect("m1", box(middle - STRIPE / 2, pad[1], middle + STRIPE / 2, row_bottom + GATE_STRAP), end[1])
+                links[end[1]].append((middle, row_bottom, row_bottom + GATE_STRAP))
+    for net, (one, other) in links.items():
+        lay.rect("m2", box(min(one[0], other[0]) - 0.2, one[1], max(one[0], other[0]) + 0.2, one[2]), net)
+    return Group(x - 0.2, low, snap(x + (len(slots) - 1) * RESISTOR_PITCH + width + 0.2), high, {})
+
+
+def dividers(lay, x, y):
+    low, high = (pieces_of(SIZES[key], RESISTOR_PIECE) for key in ("divider_low", "divider_high"))
+    chains = [("rd1p", "vsdc", "sdcp", *low), ("rd2p", "sdcp", "outp", *high),
+              ("rd1n", "vsdc", "sdcn", *low), ("rd2n", "sdcn", "outn", *high)]
+    sides = abba(2 * (low[0] + high[0]), 0, 2)
+    legs = {0: iter(spread([low[0], high[0]])), 2: iter(spread([low[0], high[0]]))}
+    order = [side + next(legs[side]) for side in sides]
+    return resistor_array(lay, chains, order, x, y)
+
+
+def sense(lay, x, y, longest):
+    count, length = pieces_of(SIZES["sense"], longest)
+    chains = [("rsp", "outp", "cms", count, length), ("rsn", "outn", "cms", count, length)]
+    return resistor_array(lay, chains, abba(2 * count, 0, 1), x, y)
+
+
+def loads(lay, left, y):
+    """Split PMOS loads in one NWell, ntap1 columns at both ends."""
+    load, cm = SIZES["load"], SIZES["load_cm"]
+    specs = []
+    for row in range(LOAD_ROWS):
+        drains = abba(load["ng"] // LOAD_ROWS, "outp", "outn", flip=row % 2)
+        specs.append((fingers_of(load), [(load["l"], *shared(drains, "vdd", "vbp"))]))
+    drains = ["outp"] * (cm["ng"] // 2) + ["outn"] * (cm["ng"] // 2)
+    specs.append((fingers_of(cm), [(cm["l"], *shared(drains, "vdd", "cmg"))]))
+    nets = ["outp", "vbp", "cmg", "outn"]
+    width = max(max(row_width(lay, "pmos", w, p) for w, p in specs), len(nets) * TRUNK_PITCH + 1)
+    x0 = snap(left + TIE + GAP)
+    span = (x0, snap(x0 + width))
+    rails = {"vdd": (snap(left + 0.1), snap(span[1] + GAP + TIE - 0.1))}
+    rows = rows_up(lay, "pmos", specs, (span[0] + span[1]) / 2, y, span, rails)
+    top = rows[-1].top
+    for row, (w, _) in zip(rows, specs):
+        lay.rect("psd", box(row.x0 - 0.18, row.y - 0.3, row.x1 + 0.18, row.y + w + 0.55))
+    for x in (left, span[1] + GAP):
+        tie(lay, "ntap1", x, y - 0.5, top + 0.5)
+        rail_column(lay, "vdd", x, y - 0.5, top + 0.5)
+    lay.rect("nwell", box(left - 0.5, y - 1.0, span[1] + GAP + TIE + 0.5, top + 1.0))
+    places = trunks(lay, nets, (span[0] + span[1]) / 2, y - 0.5, top + 0.5)
+    return Group(left - 0.5, y - 1.0, span[1] + GAP + TIE + 0.5, top + 1.0, places)
+
+
+def cmfb(lay, left, y):
+    """The cmfb amplifier: NMOS tail and common-centroid pair between ptap1 columns, PMOS loads above in their NWell."""
+    pair, load, tail = SIZES["cmfb_pair"], SIZES["cmfb_load"], SIZES["cmfb_tail"]
+    assert pair["ng"] == 2 and load["ng"] == 1
+    nmos = [(fingers_of(tail), [(tail["l"], *shared(["st"] * (tail["ng"] // 2), "vss", "vbn"))]),
+            (fingers_of(pair), [(pair["l"], *dummy("vss")), (pair["l"], ["da", "st", "cmo", "st", "da"], abba(4, "cms", "vcmref")),
+                                (pair["l"], *dummy("vss"))])]
+    pmos = [(fingers_of(load), [(load["l"], *dummy("vdd")), (load["l"], ["da", "vdd", "cmo"], ["da", "cmo"]), (load["l"], *dummy("vdd"))])]
+    nets = ["vss", "st", "da", "cms", "vcmref", "cmo", "vbn", "vdd"]
+    width = max(max(row_width(lay, k, w, p) for k, specs in (("nmos", nmos), ("pmos", pmos)) for w, p in specs),
+                len(nets) * TRUNK_PITCH + 1)
+    x0 = snap(left + TIE + GAP)
+    span = (x0, snap(x0 + width))
+    centre = (span[0] + span[1]) / 2
+    lower = rows_up(lay, "nmos", nmos, centre, y, span, {"vss": (snap(left + 0.1), snap(span[1] + GAP + TIE - 0.1))})
+    middle = snap(lower[-1].top + 0.5)
+    for x in (left, span[1] + GAP):
+        tie(lay, "ptap1", x, y - 0.5, middle)
+        rail_column(lay, "vss", x, y - 0.5, middle)
+    well = snap(middle + 1.5)
+    upper = rows_up(lay, "pmos", pmos, centre, well + 1.5, span, {"vdd": (snap(left + 0.1), snap(span[1] + GAP + TIE - 0.1))})
+    top = upper[-1].top
+    for row, (w, _) in zip(upper, pmos):
+        lay.rect("psd", box(row.x0 - 0.18, row.y - 0.3, row.x1 + 0.18, row.y + w + 0.55))
+    for x in (left, span[1] + GAP):
+        tie(lay, "ntap1", x, well + 1.0, top + 0.5)
+        rail_column(lay, "vdd", x, well + 1.0, top + 0.5)
+    lay.rect("nwell", box(left - 0.5, well, span[1] + GAP + TIE + 0.5, top + 1.0))
+    places = trunks(lay, nets, centre, y - 0.5, top + 0.5)
+    return Group(left - 0.5, y - 0.5, span[1] + GAP + TIE + 0.5, top + 1.0, places)
+
+
+def capacitor(lay, size, top_net, bottom_net, x, y, reach):
+    """A cap_cmim with its lower left corner at (x, y). Its top plate leaves on TopMetal1 below the cap, and both
+    plates come down on Metal3 trunks to reach."""
+    device = lay.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u")
+    lay.place(device, x, y)
+    plate = shifted(device.extent("m5"), x, y)
+    lay.rect("m5", plate, bottom_net)
+    lay.rect("tm1", shifted(device.extent("tm1"), x, y), top_net)
+    landing = box(x + 0.12, plate[1] - 1.0 - 2.2, x + 2.32, plate[1] - 1.0)
+    lay.rect("tm1", box(landing[0], landing[1], landing[2], y + 2.5), top_net)
+    for metal in ("m5", "m4"):
+        lay.rect(metal, landing, top_net)
+    middle = (landing[0] + landing[2]) / 2
+    lay.rect("m3", box(middle - TRUNK / 2, reach, middle + TRUNK / 2, landing[3]), top_net)
+    patch = box(plate[2] - 2.4, plate[1], plate[2] - 0.2, plate[1] + 2.2)
+    lay.rect("m4", patch, bottom_net)
+    middle = (patch[0] + patch[2]) / 2
+    lay.rect("m3", box(middle - TRUNK / 2, reach, middle + TRUNK / 2, patch[3]), bottom_net)
+    return Group(plate[0], landing[1], plate[2], plate[3], {})
+
+
+def bus(lay, net, y, x0, x1):
+    lay.rect("m4", box(x0, y - BUS / 2, x1, y + BUS / 2), net)
+
+
+def riser(lay, net, x, y0, y1):
+    lay.rect("m5", box(x - 0.5, y0 - 0.5, x + 0.5, y1 + 0.5), net)
+
+
+# floorplan
+
+def draw(gdstk):
+    lay = Layout(gdstk)
+
+    # lower level: dividers, then the two gm cells between ptap1 columns
+    low = dividers(lay, 0, 6.0)
+    columns = [snap(low.x1 + 3.0)]
+    first = gm_cell(lay, "xga", "ap", "an", columns[0], 1.0)
+    columns.append(snap(first.x1 + GAP))
+    second = gm_cell(lay, "xgb", "bp", "bn", columns[1], 1.0)
+    columns.append(snap(second.x1 + GAP))
+    bottom, top = min(low.y0, first.y0), max(low.y1, first.y1)
+    nmos_ties(lay, columns, first.y0, first.y1)
+    for x in columns:
+        rail_column(lay, "vss", x, first.y0, first.y1)
+    right = columns[-1] + TIE
+
+    lower_buses = ["vss", "vtail", "vcas", "sdcp", "sdcn", "vsdc", "outp", "outn"]
+    start = snap((bottom + top) / 2 - len(lower_buses) * BUS_PITCH / 2)
+    lower_y = {net: snap(start + n * BUS_PITCH) for n, net in enumerate(lower_buses)}
+    for net, y in lower_y.items():
+        bus(lay, net, y, low.x0, right)
+
+    # upper level: sense resistors and their bypass caps, loads, cmfb amplifier and core caps
+    base = snap(top + 3.0)
+    upper_buses = ["vss", "cms", "outp", "outn", "vdd"]
+    upper_y = {net: snap(base + 1.0 + n * BUS_PITCH) for n, net in enumerate(upper_buses)}
+    band = max(upper_y.values()) + BUS / 2
+    resistors = sense(lay, 0, base + 1.0 + 1.5, 25)
+    bypass = []
+    x = snap(resistors.x1 + CAP_SPACE)
+    for net in ("outp", "outn"):
+        bypass.append(capacitor(lay, SIZES["bypass"], net, "cms", x + 0.6, band + 4.5, base))
+        x = snap(bypass[-1].x1 + CAP_SPACE)
+    pmos = loads(lay, x + 1.0, base + 1.0)
+    amplifier = cmfb(lay, snap(pmos.x1 + 3.0), base + 1.0)
+    x = snap(amplifier.x1 + CAP_SPACE)
+    core = []
+    for net in ("outp", "outn"):
+        core.append(capacitor(lay, SIZES["core_cap"], net, "vss", x + 0.6, band + 4.5, base))
+        x = snap(core[-1].x1 + CAP_SPACE)
+    for net, y in upper_y.items():
+        bus(lay, net, y, 0, x)
+
+    # risers between the levels, over the first gm cell
+    for n, net in enumerate(("vss", "outp", "outn")):
+        riser(lay, net, first.x0 + 2.0 + n * 2.0, lower_y[net], upper_y[net])
+
+    # ports
+    for net, y in lower_y.items():
+        if net in ("vss", "vtail", "vcas", "vsdc", "outp", "outn"):
+            lay.label(net, "m4", (low.x0 + 1.0, y))
+    lay.label("vdd", "m4", (1.0, upper_y["vdd"]))
+    for group, nets in ((first, ("ap", "an")), (second, ("bp", "bn")), (pmos, ("vbp", "cmg")), (amplifier, ("cmo", "vcmref", "vbn"))):
+        for net in nets:
+            lay.label(net, "m3", (group.places[net], group.y1 - 1.0))
+    return lay
+
+
+def picture(gds, png):
+    """A view of the layout from KLayout, with the kit's layer colours."""
+    script = OUT / "picture.py"
+    script.write_text(f"""
+import pya
+view = pya.LayoutView()
+view.load_layout({str(gds)!r}, 0)
+view.load_layer_props({str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")!r})
+view.max_hier()
+view.zoom_fit()
+view.save_image({str(png)!r}, 1200, 900)
+""")
+    subprocess.run(["klayout", "-zz", "-r", str(script)], check=True)
+    data = png.read_bytes()
+    text = b"Comment\0generated by layout/integrator.py from build/layout/integrator.gds"
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    png.write_bytes(data[:33] + chunk + data[33:])
+
+
+def main():
+    import gdstk
+
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("PDK_ROOT is not set")
+    lay = draw(gdstk)
+    gds = OUT / "integrator.gds"
+    lay.write(gds)
+    picture(gds, PICTURE)
+    print(f"wrote {gds.relative_to(ROOT)} and {PICTURE.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
