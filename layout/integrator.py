@@ -668,6 +668,13 @@ view = pya.LayoutView()
 view.load_layout({str(gds)!r}, 0)
 view.load_layer_props({str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")!r})
 view.max_hier()
+layer = view.begin_layers()
+while not layer.at_end():
+    if layer.current().source_layer == 63:
+        properties = layer.current().dup()
+        properties.visible = False
+        view.set_layer_properties(layer, properties)
+    layer.next()
 view.zoom_fit()
 view.save_image({str(png)!r}, 1200, 900)
 """)
