@@ -38,7 +38,7 @@ PAIR_PIECE = 25        # fingers of one input-pair piece, two rows of pieces in 
 CASCODE_PIECE = 2      # fingers of one cascode piece
 TAIL_ROWS = 2
 LOAD_ROWS = 2
-RESISTOR_PIECE = 50    # longest resistor piece; the pieces of one resistor are equal
+RESISTOR_PIECE = 38    # longest resistor piece; the pieces of one resistor are equal
 
 GRID = 0.005
 LAYERS = {
@@ -50,7 +50,9 @@ LABEL_TYPE = 25
 
 # rows of pieces
 GAP = 0.6              # between pieces in a row and between rows
-STRIPE = 0.26          # source and drain metal, wide enough for Via1
+STRIPE = 0.26          # gate metal, wide enough for Via1
+PATCH = 0.23           # Metal1 under each Via1 on a 0.16 um source or drain stripe
+RAILS = ("vss", "vdd")
 STRAP_SPACE = 0.3
 GATE_STRAP = 0.4
 GATE_PITCH = 0.7
@@ -253,6 +255,7 @@ class Row:
     x1: float
     y: float
     top: float
+    straps: dict  # net: (bottom, top) of its straps in this row
 
 
 def shared(drains, source, gate, dummies=True):
@@ -282,6 +285,11 @@ def fingers_of(size):
     return snap(size["w"] / size["ng"])
 
 
+def split(nets):
+    signals = [net for net in nets if net not in RAILS]
+    return signals[:len(signals) // 2] + [net for net in nets if net in RAILS] + signals[len(signals) // 2:]
+
+
 def mos_row(lay, kind, w, pieces, centre, y, span, rails=None):
     """Place pieces [(l, stripes, gates)] centred on centre with their active from y.
 
@@ -290,7 +298,7 @@ def mos_row(lay, kind, w, pieces, centre, y, span, rails=None):
     made = [(lay.pcell(kind, w=f"{snap(w * len(gates)):g}u", l=f"{l:g}u", ng=str(len(gates))), stripes, gates)
             for l, stripes, gates in pieces]
     width = sum(device.extent("activ")[2] for device, _, _ in made) + GAP * (len(made) - 1)
-    x, sd_nets, gate_nets, bars = snap(centre - width / 2), [], [], []
+    x, sd_nets, gate_nets, bars, columns = snap(centre - width / 2), [], [], [], []
     first = x
     for device, stripes, gates in made:
         lay.place(device, x, y)
@@ -299,8 +307,7 @@ def mos_row(lay, kind, w, pieces, centre, y, span, rails=None):
         poly = sorted({(b[0], b[2]) for b in poly})
         assert len(metal) == len(stripes) and len(poly) == len(gates), (device.key, len(metal), len(poly))
         for (left, right), net in zip(metal, stripes):
-            middle = x + (left + right) / 2
-            lay.rect("m1", box(middle - STRIPE / 2, y, middle + STRIPE / 2, y + w), net)
+            columns.append((snap(x + (left + right) / 2), net))
             sd_nets += [net] * (net not in sd_nets)
         start = 0
         for end in range(1, len(gates) + 1):
@@ -312,14 +319,24 @@ def mos_row(lay, kind, w, pieces, centre, y, span, rails=None):
         x = snap(x + device.extent("activ")[2] + GAP)
     rails = rails or {}
 
+    straps = {}
+
     def strap(net, y0, y1):
         left, right = rails.get(net, span)
         lay.rect("m2", box(left, y0, right, y1), net)
+        low, high = straps.get(net, (y0, y1))
+        straps[net] = (snap(min(low, y0)), snap(max(high, y1)))
 
+    # a rail strap between the two halves keeps the signal straps of either side apart
+    sd_nets, gate_nets = split(sd_nets), split(gate_nets)
     pitch = (w + STRAP_SPACE) / len(sd_nets)
     assert pitch - STRAP_SPACE >= 0.29, f"{len(sd_nets)} straps over {w} um"
     for n, net in enumerate(sd_nets):
-        strap(net, y + n * pitch, y + n * pitch + pitch - STRAP_SPACE)
+        low, high = snap(y + n * pitch), snap(y + n * pitch + pitch - STRAP_SPACE)
+        strap(net, low, high)
+        for middle, owner in columns:
+            if owner == net:
+                lay.rect("m1", box(middle - PATCH / 2, low, middle + PATCH / 2, high), net)
     gate_y = {net: snap(y + w + 0.66 + n * GATE_PITCH) for n, net in enumerate(gate_nets)}
     for net, low in gate_y.items():
         strap(net, low, low + GATE_STRAP)
@@ -337,7 +354,7 @@ def mos_row(lay, kind, w, pieces, centre, y, span, rails=None):
         middle = (left + right) / 2
         lay.rect("m1", box(middle - STRIPE / 2, y + w + 0.20, middle + STRIPE / 2, gate_y[net] + GATE_STRAP), net)
     top = max(gate_y.values()) + GATE_STRAP
-    return Row(first, snap(first + width), y, snap(top))
+    return Row(first, snap(first + width), y, snap(top), straps)
 
 
 def rows_up(lay, kind, specs, centre, y, span, rails=None):
@@ -367,13 +384,19 @@ def rail_column(lay, net, x, y0, y1):
         lay.rect(metal, box(x + 0.08, y0 + 0.16, x + TIE - 0.08, y1 - 0.16), net)
 
 
-def trunks(lay, nets, centre, y0, y1):
-    """Metal3 trunks, one for each net, side by side around centre."""
+def trunks(lay, nets, centre, y0, y1, rows=None, buses=None):
+    """Metal3 trunks, one for each net, side by side around centre. Given rows, each trunk runs only
+    over the straps of its net and on to its bus."""
     places = {}
     for n, net in enumerate(nets):
         x = snap(centre + (n - (len(nets) - 1) / 2) * TRUNK_PITCH)
-        lay.rect("m3", box(x - TRUNK / 2, y0, x + TRUNK / 2, y1), net)
-        places[net] = x
+        low, high = y0, y1
+        if rows:
+            ends = [row.straps[net] for row in rows if net in row.straps]
+            ends += [(buses[net] - BUS / 2, buses[net] + BUS / 2)] if net in (buses or {}) else []
+            low, high = snap(min(end[0] for end in ends) - 0.3), snap(max(end[1] for end in ends) + 0.3)
+        lay.rect("m3", box(x - TRUNK / 2, low, x + TRUNK / 2, high), net)
+        places[net] = (x, snap((low + high) / 2))
     return places
 
 
@@ -384,6 +407,7 @@ class Group:
     x1: float
     y1: float
     places: dict
+    buses: dict = None
 
 
 # groups
@@ -417,8 +441,19 @@ def gm_cell(lay, name, inp, inn, left, y):
     rails = {"vss": (snap(left + 0.1), snap(span[1] + GAP + TIE - 0.1))}
     rows = rows_up(lay, "nmos", specs, (span[0] + span[1]) / 2, y, span, rails)
     top = rows[-1].top
-    places = trunks(lay, nets, (span[0] + span[1]) / 2, y - 0.5, top + 0.5)
-    return Group(span[0], y - 0.5, span[1], top + 0.5, places)
+
+    # buses of the lower level over the rows that they serve
+    def middle(row, w, offset):
+        return snap(row.y + w / 2 + offset * BUS_PITCH)
+
+    degenerating, cascoding = rows[TAIL_ROWS], rows[-1]
+    buses = {"vtail": middle(rows[0], fingers_of(tail), 0), "vss": middle(rows[1], fingers_of(tail), 0),
+             "sdcp": middle(degenerating, fingers_of(triode), -1), "vsdc": middle(degenerating, fingers_of(triode), 0),
+             "sdcn": middle(degenerating, fingers_of(triode), 1),
+             "outp": middle(cascoding, fingers_of(cascode), -1), "vcas": middle(cascoding, fingers_of(cascode), 0),
+             "outn": middle(cascoding, fingers_of(cascode), 1)}
+    places = trunks(lay, nets, (span[0] + span[1]) / 2, y - 0.5, top + 0.5, rows, buses)
+    return Group(span[0], y - 0.5, span[1], top + 0.5, places, buses)
 
 
 def nmos_ties(lay, columns, y0, y1):
@@ -442,21 +477,25 @@ def pieces_of(size, longest):
     return count, round(size["l"] / count, 2)
 
 
-def resistor_array(lay, chains, order, x, y, dummies=2):
-    """rhigh pieces side by side in order, the pieces of each chain [(name, from, to, pieces, l)] in series.
+DUMMIES = 2
+
+
+def resistor_array(lay, chains, order, x, y, buses):
+    """rhigh pieces side by side in order, the pieces of each chain [(name, from, to, pieces, l, mirrored)] in
+    series, from left to right or, mirrored, from right to left.
 
     Links between pieces run on Metal2 rows below and above the array, one row for each chain and side.
-    The ends of the chains and the dummies come up on Metal3 trunks across the array."""
+    The ends of the chains come up on Metal3 trunks to their buses, and the dummies are shorted by theirs."""
     width = SIZES["divider_low"]["w"]
-    slots = ["dummy"] * dummies + list(order) + ["dummy"] * dummies
+    slots = ["dummy"] * DUMMIES + list(order) + ["dummy"] * DUMMIES
     devices = {n: lay.pcell("rhigh", w=f"{width:g}u", l=f"{chain[4]:g}u", b="0") for n, chain in enumerate(chains)}
     devices["dummy"] = devices[0]
     tallest = max(chain[4] for chain in chains)
     ends, positions = {}, defaultdict(list)
     for slot, what in enumerate(slots):
         positions[what].append(slot)
-    for n, (name, start, finish, count, _) in enumerate(chains):
-        where = positions[n]
+    for n, (name, start, finish, count, _, mirrored) in enumerate(chains):
+        where = positions[n][::-1] if mirrored else positions[n]
         assert len(where) == count
         ends[where[0], "bottom"] = ("net", start)
         for k in range(count - 1):
@@ -479,8 +518,13 @@ def resistor_array(lay, chains, order, x, y, dummies=2):
             end = ends[slot, side]
             lay.rect("m1", pad, end[1])
             if end[0] == "net":
-                lay.rect("m2", box(middle - 0.25, pad[1] - 0.12, middle + 0.25, pad[3] + 0.12), end[1])
-                lay.rect("m3", box(middle - TRUNK / 2, low, middle + TRUNK / 2, high), end[1])
+                patch = box(middle - 0.25, pad[1] - 0.12, middle + 0.25, pad[3] + 0.12)
+                lay.rect("m2", patch, end[1])
+                reach = (low, high)
+                if end[1] in buses and what != "dummy":
+                    bus = buses[end[1]]
+                    reach = (min(patch[1], bus - BUS / 2 - 0.3), max(patch[3], bus + BUS / 2 + 0.3))
+                lay.rect("m3", box(middle - TRUNK / 2, reach[0], middle + TRUNK / 2, reach[1]), end[1])
                 continue
             row = end[2]
             if side == "bottom":
@@ -496,20 +540,25 @@ def resistor_array(lay, chains, order, x, y, dummies=2):
     return Group(x - 0.2, low, snap(x + (len(slots) - 1) * RESISTOR_PITCH + width + 0.2), high, {})
 
 
-def dividers(lay, x, y):
+def dividers():
+    """The four divider legs, the two sides interleaved and each side's legs spread along it; the
+    legs of the n side run the other way, so that the ends on outp and outn lie far apart."""
     low, high = (pieces_of(SIZES[key], RESISTOR_PIECE) for key in ("divider_low", "divider_high"))
-    chains = [("rd1p", "vsdc", "sdcp", *low), ("rd2p", "sdcp", "outp", *high),
-              ("rd1n", "vsdc", "sdcn", *low), ("rd2n", "sdcn", "outn", *high)]
+    chains = [("rd1p", "vsdc", "sdcp", *low, False), ("rd2p", "sdcp", "outp", *high, False),
+              ("rd1n", "vsdc", "sdcn", *low, True), ("rd2n", "sdcn", "outn", *high, True)]
     sides = abba(2 * (low[0] + high[0]), 0, 2)
-    legs = {0: iter(spread([low[0], high[0]])), 2: iter(spread([low[0], high[0]]))}
-    order = [side + next(legs[side]) for side in sides]
-    return resistor_array(lay, chains, order, x, y)
+    legs = {0: iter(spread([low[0], high[0]])), 2: iter(spread([low[0], high[0]])[::-1])}
+    return chains, [side + next(legs[side]) for side in sides]
 
 
-def sense(lay, x, y, longest):
+def sense(lay, x, y, longest, buses):
     count, length = pieces_of(SIZES["sense"], longest)
-    chains = [("rsp", "outp", "cms", count, length), ("rsn", "outn", "cms", count, length)]
-    return resistor_array(lay, chains, abba(2 * count, 0, 1), x, y)
+    chains = [("rsp", "outp", "cms", count, length, False), ("rsn", "outn", "cms", count, length, True)]
+    return resistor_array(lay, chains, abba(2 * count, 0, 1), x, y, buses)
+
+
+def array_width(pieces):
+    return (pieces + 2 * DUMMIES - 1) * RESISTOR_PITCH + SIZES["divider_low"]["w"] + 0.4
 
 
 def loads(lay, left, y):
@@ -605,30 +654,29 @@ def draw(gdstk):
     lay = Layout(gdstk)
 
     # lower level: dividers, then the two gm cells between ptap1 columns
-    low = dividers(lay, 0, 6.0)
-    columns = [snap(low.x1 + 3.0)]
+    chains, order = dividers()
+    columns = [snap(array_width(len(order)) + 3.0)]
     first = gm_cell(lay, "xga", "ap", "an", columns[0], 1.0)
     columns.append(snap(first.x1 + GAP))
     second = gm_cell(lay, "xgb", "bp", "bn", columns[1], 1.0)
     columns.append(snap(second.x1 + GAP))
-    bottom, top = min(low.y0, first.y0), max(low.y1, first.y1)
+    lower_y = first.buses
+    low = resistor_array(lay, chains, order, 0.2, 6.0, lower_y)
+    top = max(low.y1, first.y1)
     nmos_ties(lay, columns, first.y0, first.y1)
     for x in columns:
         rail_column(lay, "vss", x, first.y0, first.y1)
     right = columns[-1] + TIE
 
-    lower_buses = ["vss", "vtail", "vcas", "sdcp", "sdcn", "vsdc", "outp", "outn"]
-    start = snap((bottom + top) / 2 - len(lower_buses) * BUS_PITCH / 2)
-    lower_y = {net: snap(start + n * BUS_PITCH) for n, net in enumerate(lower_buses)}
     for net, y in lower_y.items():
         bus(lay, net, y, low.x0, right)
 
     # upper level: sense resistors and their bypass caps, loads, cmfb amplifier and core caps
     base = snap(top + 3.0)
-    upper_buses = ["vss", "cms", "outp", "outn", "vdd"]
+    upper_buses = ["outp", "vss", "cms", "vdd", "outn"]
     upper_y = {net: snap(base + 1.0 + n * BUS_PITCH) for n, net in enumerate(upper_buses)}
     band = max(upper_y.values()) + BUS / 2
-    resistors = sense(lay, 0, base + 1.0 + 1.5, 25)
+    resistors = sense(lay, 0.2, base + 1.0 + 1.5, 25, upper_y)
     bypass = []
     x = snap(resistors.x1 + CAP_SPACE)
     for net in ("outp", "outn"):
@@ -645,7 +693,7 @@ def draw(gdstk):
         bus(lay, net, y, 0, x)
 
     # risers between the levels, over the first gm cell
-    for n, net in enumerate(("vss", "outp", "outn")):
+    for n, net in enumerate(("outp", "vss", "outn")):
         riser(lay, net, first.x0 + 2.0 + n * 2.0, lower_y[net], upper_y[net])
 
     # ports
@@ -655,7 +703,7 @@ def draw(gdstk):
     lay.label("vdd", "m4", (1.0, upper_y["vdd"]))
     for group, nets in ((first, ("ap", "an")), (second, ("bp", "bn")), (pmos, ("vbp", "cmg")), (amplifier, ("cmo", "vcmref", "vbn"))):
         for net in nets:
-            lay.label(net, "m3", (group.places[net], group.y1 - 1.0))
+            lay.label(net, "m3", group.places[net])
     return lay
 
 
