@@ -38,7 +38,9 @@ PAIR_PIECE = 25        # fingers of one input-pair piece, two rows of pieces in 
 CASCODE_PIECE = 2      # fingers of one cascode piece
 TAIL_ROWS = 2
 LOAD_ROWS = 2
-RESISTOR_PIECE = 38    # longest resistor piece; the pieces of one resistor are equal
+RESISTOR_PIECE = 38    # longest divider piece; the pieces of one resistor are equal
+SENSE_PIECE = 25
+DUMMIES = 2            # at each end of a resistor array
 
 GRID = 0.005
 LAYERS = {
@@ -112,6 +114,7 @@ import sg13g2_pycell_lib
 name, params, path, key = json.loads(sys.argv[2])
 layout = pya.Layout()
 layout.dbu = 0.001
+layout.technology_name = "sg13g2"
 cell = layout.create_cell(name, "SG13_dev", params)
 if cell is None:
     sys.exit(f"SG13_dev has no PCell {name}")
@@ -156,7 +159,7 @@ class Layout:
             env = dict(os.environ, KLAYOUT_PATH=str(self.kit))
             subprocess.run([python, "-c", MAKER, str(self.kit), json.dumps([name, params, str(path), key])],
                            check=True, env=env, stdout=subprocess.DEVNULL)
-            cell = self.gdstk.read_gds(str(path)).cells[0]
+            cell = next(cell for cell in self.gdstk.read_gds(str(path)).cells if cell.name == key)
             shapes = defaultdict(list)
             for polygon in cell.polygons:
                 (x0, y0), (x1, y1) = polygon.bounding_box()
@@ -477,16 +480,12 @@ def pieces_of(size, longest):
     return count, round(size["l"] / count, 2)
 
 
-DUMMIES = 2
-
-
-def resistor_array(lay, chains, order, x, y, buses):
+def resistor_array(lay, width, chains, order, x, y, buses):
     """rhigh pieces side by side in order, the pieces of each chain [(name, from, to, pieces, l, mirrored)] in
     series, from left to right or, mirrored, from right to left.
 
     Links between pieces run on Metal2 rows below and above the array, one row for each chain and side.
     The ends of the chains come up on Metal3 trunks to their buses, and the dummies are shorted by theirs."""
-    width = SIZES["divider_low"]["w"]
     slots = ["dummy"] * DUMMIES + list(order) + ["dummy"] * DUMMIES
     devices = {n: lay.pcell("rhigh", w=f"{width:g}u", l=f"{chain[4]:g}u", b="0") for n, chain in enumerate(chains)}
     devices["dummy"] = devices[0]
@@ -551,10 +550,10 @@ def dividers():
     return chains, [side + next(legs[side]) for side in sides]
 
 
-def sense(lay, x, y, longest, buses):
-    count, length = pieces_of(SIZES["sense"], longest)
+def sense(lay, x, y, buses):
+    count, length = pieces_of(SIZES["sense"], SENSE_PIECE)
     chains = [("rsp", "outp", "cms", count, length, False), ("rsn", "outn", "cms", count, length, True)]
-    return resistor_array(lay, chains, abba(2 * count, 0, 1), x, y, buses)
+    return resistor_array(lay, SIZES["sense"]["w"], chains, abba(2 * count, 0, 1), x, y, buses)
 
 
 def array_width(pieces):
@@ -661,7 +660,8 @@ def draw(gdstk):
     second = gm_cell(lay, "xgb", "bp", "bn", columns[1], 1.0)
     columns.append(snap(second.x1 + GAP))
     lower_y = first.buses
-    low = resistor_array(lay, chains, order, 0.2, 6.0, lower_y)
+    assert SIZES["divider_low"]["w"] == SIZES["divider_high"]["w"]
+    low = resistor_array(lay, SIZES["divider_low"]["w"], chains, order, 0.2, 6.0, lower_y)
     top = max(low.y1, first.y1)
     nmos_ties(lay, columns, first.y0, first.y1)
     for x in columns:
@@ -676,7 +676,7 @@ def draw(gdstk):
     upper_buses = ["outp", "vss", "cms", "vdd", "outn"]
     upper_y = {net: snap(base + 1.0 + n * BUS_PITCH) for n, net in enumerate(upper_buses)}
     band = max(upper_y.values()) + BUS / 2
-    resistors = sense(lay, 0.2, base + 1.0 + 1.5, 25, upper_y)
+    resistors = sense(lay, 0.2, base + 2.5, upper_y)
     bypass = []
     x = snap(resistors.x1 + CAP_SPACE)
     for net in ("outp", "outn"):
