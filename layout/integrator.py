@@ -724,7 +724,7 @@ while not layer.at_end():
         view.set_layer_properties(layer, properties)
     layer.next()
 view.zoom_fit()
-view.save_image({str(png)!r}, 1200, 900)
+view.save_image({str(png)!r}, 1000, 750)
 """)
     subprocess.run(["klayout", "-zz", "-r", str(script)], check=True)
     data = png.read_bytes()
