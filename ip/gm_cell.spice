@@ -10,10 +10,10 @@ XM2 dp inn sn vss sg13_lv_nmos w=150u l=0.13u ng=30 ad=28.5p as=30p pd=161.4u ps
 XMC1 outn vcas dn vss sg13_lv_nmos w=72u l=0.26u ng=12 ad=13.68p as=15.48p pd=76.56u ps=89.16u
 XMC2 outp vcas dp vss sg13_lv_nmos w=72u l=0.26u ng=12 ad=13.68p as=15.48p pd=76.56u ps=89.16u
 
-* current bleed, 35 % of the pair current at the load density (L 1u, on vbp), so that the
+* current bleed, 40 % of the pair current at the load density (L 1u, on vbp), so that the
 * cascodes and loads that set the output conductance carry less than the pair that sets gm
-XB1 dn vbp vdd vdd sg13_lv_pmos w=17.5u l=1u ng=5 ad=3.85p as=3.85p pd=23.2u ps=23.2u
-XB2 dp vbp vdd vdd sg13_lv_pmos w=17.5u l=1u ng=5 ad=3.85p as=3.85p pd=23.2u ps=23.2u
+XB1 dn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+XB2 dp vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 
 * triode degeneration (L 0.5u); 5.2 um puts Gm at 0.85 mS with vsdc near 0.75 V at tt, which
 * leaves vsdc below vdd - 0.15 V at ss_1v14_85 code 31
