@@ -29,35 +29,35 @@ echo "gain_db = $&gain"
 * operating point at the chosen code
 op
 echo "vcm_v = $&v(vcm)"
-* every tail drain
-echo "tail_p_a_sp_v = $&v(xdut.xp.xi.xga.sp)"
-echo "tail_p_a_sn_v = $&v(xdut.xp.xi.xga.sn)"
-echo "tail_p_b_sp_v = $&v(xdut.xp.xi.xgb.sp)"
-echo "tail_p_b_sn_v = $&v(xdut.xp.xi.xgb.sn)"
-echo "tail_b1_1_a_sp_v = $&v(xdut.xb1.xi1.xga.sp)"
-echo "tail_b1_1_a_sn_v = $&v(xdut.xb1.xi1.xga.sn)"
-echo "tail_b1_1_b_sp_v = $&v(xdut.xb1.xi1.xgb.sp)"
-echo "tail_b1_1_b_sn_v = $&v(xdut.xb1.xi1.xgb.sn)"
-echo "tail_b1_2_a_sp_v = $&v(xdut.xb1.xi2.xga.sp)"
-echo "tail_b1_2_a_sn_v = $&v(xdut.xb1.xi2.xga.sn)"
-echo "tail_b1_2_b_sp_v = $&v(xdut.xb1.xi2.xgb.sp)"
-echo "tail_b1_2_b_sn_v = $&v(xdut.xb1.xi2.xgb.sn)"
-echo "tail_b2_1_a_sp_v = $&v(xdut.xb2.xi1.xga.sp)"
-echo "tail_b2_1_a_sn_v = $&v(xdut.xb2.xi1.xga.sn)"
-echo "tail_b2_1_b_sp_v = $&v(xdut.xb2.xi1.xgb.sp)"
-echo "tail_b2_1_b_sn_v = $&v(xdut.xb2.xi1.xgb.sn)"
-echo "tail_b2_2_a_sp_v = $&v(xdut.xb2.xi2.xga.sp)"
-echo "tail_b2_2_a_sn_v = $&v(xdut.xb2.xi2.xga.sn)"
-echo "tail_b2_2_b_sp_v = $&v(xdut.xb2.xi2.xgb.sp)"
-echo "tail_b2_2_b_sn_v = $&v(xdut.xb2.xi2.xgb.sn)"
-echo "tail_b3_1_a_sp_v = $&v(xdut.xb3.xi1.xga.sp)"
-echo "tail_b3_1_a_sn_v = $&v(xdut.xb3.xi1.xga.sn)"
-echo "tail_b3_1_b_sp_v = $&v(xdut.xb3.xi1.xgb.sp)"
-echo "tail_b3_1_b_sn_v = $&v(xdut.xb3.xi1.xgb.sn)"
-echo "tail_b3_2_a_sp_v = $&v(xdut.xb3.xi2.xga.sp)"
-echo "tail_b3_2_a_sn_v = $&v(xdut.xb3.xi2.xga.sn)"
-echo "tail_b3_2_b_sp_v = $&v(xdut.xb3.xi2.xgb.sp)"
-echo "tail_b3_2_b_sn_v = $&v(xdut.xb3.xi2.xgb.sn)"
+* every tail drain; the integrator is its flat extracted netlist, so its nets are named xga_sp
+echo "tail_p_a_sp_v = $&v(xdut.xp.xi.xga_sp)"
+echo "tail_p_a_sn_v = $&v(xdut.xp.xi.xga_sn)"
+echo "tail_p_b_sp_v = $&v(xdut.xp.xi.xgb_sp)"
+echo "tail_p_b_sn_v = $&v(xdut.xp.xi.xgb_sn)"
+echo "tail_b1_1_a_sp_v = $&v(xdut.xb1.xi1.xga_sp)"
+echo "tail_b1_1_a_sn_v = $&v(xdut.xb1.xi1.xga_sn)"
+echo "tail_b1_1_b_sp_v = $&v(xdut.xb1.xi1.xgb_sp)"
+echo "tail_b1_1_b_sn_v = $&v(xdut.xb1.xi1.xgb_sn)"
+echo "tail_b1_2_a_sp_v = $&v(xdut.xb1.xi2.xga_sp)"
+echo "tail_b1_2_a_sn_v = $&v(xdut.xb1.xi2.xga_sn)"
+echo "tail_b1_2_b_sp_v = $&v(xdut.xb1.xi2.xgb_sp)"
+echo "tail_b1_2_b_sn_v = $&v(xdut.xb1.xi2.xgb_sn)"
+echo "tail_b2_1_a_sp_v = $&v(xdut.xb2.xi1.xga_sp)"
+echo "tail_b2_1_a_sn_v = $&v(xdut.xb2.xi1.xga_sn)"
+echo "tail_b2_1_b_sp_v = $&v(xdut.xb2.xi1.xgb_sp)"
+echo "tail_b2_1_b_sn_v = $&v(xdut.xb2.xi1.xgb_sn)"
+echo "tail_b2_2_a_sp_v = $&v(xdut.xb2.xi2.xga_sp)"
+echo "tail_b2_2_a_sn_v = $&v(xdut.xb2.xi2.xga_sn)"
+echo "tail_b2_2_b_sp_v = $&v(xdut.xb2.xi2.xgb_sp)"
+echo "tail_b2_2_b_sn_v = $&v(xdut.xb2.xi2.xgb_sn)"
+echo "tail_b3_1_a_sp_v = $&v(xdut.xb3.xi1.xga_sp)"
+echo "tail_b3_1_a_sn_v = $&v(xdut.xb3.xi1.xga_sn)"
+echo "tail_b3_1_b_sp_v = $&v(xdut.xb3.xi1.xgb_sp)"
+echo "tail_b3_1_b_sn_v = $&v(xdut.xb3.xi1.xgb_sn)"
+echo "tail_b3_2_a_sp_v = $&v(xdut.xb3.xi2.xga_sp)"
+echo "tail_b3_2_a_sn_v = $&v(xdut.xb3.xi2.xga_sn)"
+echo "tail_b3_2_b_sp_v = $&v(xdut.xb3.xi2.xgb_sp)"
+echo "tail_b3_2_b_sn_v = $&v(xdut.xb3.xi2.xgb_sn)"
 
 * bias lines and the drain-source voltage of every bias stack device, with its saturation voltage
 echo "vsdc_v = $&v(xdut.vsdc)"
@@ -99,19 +99,19 @@ echo "xns1_vds_v = $&@n.xdut.xbias.xns1.nsg13_lv_nmos[vds]"
 echo "xns1_vdsat_v = $&@n.xdut.xbias.xns1.nsg13_lv_nmos[vdss]"
 
 * pair and cascode drain-source voltages of cell a in every integrator
-let vds = v(xdut.xp.xi.xga.dp) - v(xdut.xp.xi.xga.sp)
+let vds = v(xdut.xp.xi.xga_dp) - v(xdut.xp.xi.xga_sp)
 echo "pair_p_vds_v = $&vds"
-let vds = v(xdut.xb1.xi1.xga.dp) - v(xdut.xb1.xi1.xga.sp)
+let vds = v(xdut.xb1.xi1.xga_dp) - v(xdut.xb1.xi1.xga_sp)
 echo "pair_b1_1_vds_v = $&vds"
-let vds = v(xdut.xb1.xi2.xga.dp) - v(xdut.xb1.xi2.xga.sp)
+let vds = v(xdut.xb1.xi2.xga_dp) - v(xdut.xb1.xi2.xga_sp)
 echo "pair_b1_2_vds_v = $&vds"
-let vds = v(xdut.xb2.xi1.xga.dp) - v(xdut.xb2.xi1.xga.sp)
+let vds = v(xdut.xb2.xi1.xga_dp) - v(xdut.xb2.xi1.xga_sp)
 echo "pair_b2_1_vds_v = $&vds"
-let vds = v(xdut.xb2.xi2.xga.dp) - v(xdut.xb2.xi2.xga.sp)
+let vds = v(xdut.xb2.xi2.xga_dp) - v(xdut.xb2.xi2.xga_sp)
 echo "pair_b2_2_vds_v = $&vds"
-let vds = v(xdut.xb3.xi1.xga.dp) - v(xdut.xb3.xi1.xga.sp)
+let vds = v(xdut.xb3.xi1.xga_dp) - v(xdut.xb3.xi1.xga_sp)
 echo "pair_b3_1_vds_v = $&vds"
-let vds = v(xdut.xb3.xi2.xga.dp) - v(xdut.xb3.xi2.xga.sp)
+let vds = v(xdut.xb3.xi2.xga_dp) - v(xdut.xb3.xi2.xga_sp)
 echo "pair_b3_2_vds_v = $&vds"
 .endc
 .end

@@ -58,13 +58,13 @@ foreach run $runs
 
   save vdd vcm xdut.pp xdut.pn xdut.b1v1p xdut.b1v1n xdut.b1p xdut.b1n
   + xdut.b2v1p xdut.b2v1n xdut.b2p xdut.b2n xdut.b3v1p xdut.b3v1n outp outn
-  + xdut.xp.xi.xga.sp xdut.xp.xi.xga.sn xdut.xp.xi.xgb.sp xdut.xp.xi.xgb.sn
-  + xdut.xb1.xi1.xga.sp xdut.xb1.xi1.xga.sn xdut.xb1.xi1.xgb.sp xdut.xb1.xi1.xgb.sn
-  + xdut.xb1.xi2.xga.sp xdut.xb1.xi2.xga.sn xdut.xb1.xi2.xgb.sp xdut.xb1.xi2.xgb.sn
-  + xdut.xb2.xi1.xga.sp xdut.xb2.xi1.xga.sn xdut.xb2.xi1.xgb.sp xdut.xb2.xi1.xgb.sn
-  + xdut.xb2.xi2.xga.sp xdut.xb2.xi2.xga.sn xdut.xb2.xi2.xgb.sp xdut.xb2.xi2.xgb.sn
-  + xdut.xb3.xi1.xga.sp xdut.xb3.xi1.xga.sn xdut.xb3.xi1.xgb.sp xdut.xb3.xi1.xgb.sn
-  + xdut.xb3.xi2.xga.sp xdut.xb3.xi2.xga.sn xdut.xb3.xi2.xgb.sp xdut.xb3.xi2.xgb.sn
+  + xdut.xp.xi.xga_sp xdut.xp.xi.xga_sn xdut.xp.xi.xgb_sp xdut.xp.xi.xgb_sn
+  + xdut.xb1.xi1.xga_sp xdut.xb1.xi1.xga_sn xdut.xb1.xi1.xgb_sp xdut.xb1.xi1.xgb_sn
+  + xdut.xb1.xi2.xga_sp xdut.xb1.xi2.xga_sn xdut.xb1.xi2.xgb_sp xdut.xb1.xi2.xgb_sn
+  + xdut.xb2.xi1.xga_sp xdut.xb2.xi1.xga_sn xdut.xb2.xi1.xgb_sp xdut.xb2.xi1.xgb_sn
+  + xdut.xb2.xi2.xga_sp xdut.xb2.xi2.xga_sn xdut.xb2.xi2.xgb_sp xdut.xb2.xi2.xgb_sn
+  + xdut.xb3.xi1.xga_sp xdut.xb3.xi1.xga_sn xdut.xb3.xi1.xgb_sp xdut.xb3.xi1.xgb_sn
+  + xdut.xb3.xi2.xga_sp xdut.xb3.xi2.xga_sn xdut.xb3.xi2.xgb_sp xdut.xb3.xi2.xgb_sn
   tran $tstep $tstop
 
   * output common mode of each integrator, named by the node it drives
@@ -90,62 +90,62 @@ foreach run $runs
     echo "cm_err_b3_1_mv = $&err_b3_1"
     echo "cm_err_b3_2_mv = $&err_b3_2"
     echo "vcm_v = $&vcm_end"
-    * every tail drain
-    let drain = v(xdut.xp.xi.xga.sp)[last]
+    * every tail drain; the integrator is its flat extracted netlist, so its nets are named xga_sp
+    let drain = v(xdut.xp.xi.xga_sp)[last]
     echo "tail_p_a_sp_v = $&drain"
-    let drain = v(xdut.xp.xi.xga.sn)[last]
+    let drain = v(xdut.xp.xi.xga_sn)[last]
     echo "tail_p_a_sn_v = $&drain"
-    let drain = v(xdut.xp.xi.xgb.sp)[last]
+    let drain = v(xdut.xp.xi.xgb_sp)[last]
     echo "tail_p_b_sp_v = $&drain"
-    let drain = v(xdut.xp.xi.xgb.sn)[last]
+    let drain = v(xdut.xp.xi.xgb_sn)[last]
     echo "tail_p_b_sn_v = $&drain"
-    let drain = v(xdut.xb1.xi1.xga.sp)[last]
+    let drain = v(xdut.xb1.xi1.xga_sp)[last]
     echo "tail_b1_1_a_sp_v = $&drain"
-    let drain = v(xdut.xb1.xi1.xga.sn)[last]
+    let drain = v(xdut.xb1.xi1.xga_sn)[last]
     echo "tail_b1_1_a_sn_v = $&drain"
-    let drain = v(xdut.xb1.xi1.xgb.sp)[last]
+    let drain = v(xdut.xb1.xi1.xgb_sp)[last]
     echo "tail_b1_1_b_sp_v = $&drain"
-    let drain = v(xdut.xb1.xi1.xgb.sn)[last]
+    let drain = v(xdut.xb1.xi1.xgb_sn)[last]
     echo "tail_b1_1_b_sn_v = $&drain"
-    let drain = v(xdut.xb1.xi2.xga.sp)[last]
+    let drain = v(xdut.xb1.xi2.xga_sp)[last]
     echo "tail_b1_2_a_sp_v = $&drain"
-    let drain = v(xdut.xb1.xi2.xga.sn)[last]
+    let drain = v(xdut.xb1.xi2.xga_sn)[last]
     echo "tail_b1_2_a_sn_v = $&drain"
-    let drain = v(xdut.xb1.xi2.xgb.sp)[last]
+    let drain = v(xdut.xb1.xi2.xgb_sp)[last]
     echo "tail_b1_2_b_sp_v = $&drain"
-    let drain = v(xdut.xb1.xi2.xgb.sn)[last]
+    let drain = v(xdut.xb1.xi2.xgb_sn)[last]
     echo "tail_b1_2_b_sn_v = $&drain"
-    let drain = v(xdut.xb2.xi1.xga.sp)[last]
+    let drain = v(xdut.xb2.xi1.xga_sp)[last]
     echo "tail_b2_1_a_sp_v = $&drain"
-    let drain = v(xdut.xb2.xi1.xga.sn)[last]
+    let drain = v(xdut.xb2.xi1.xga_sn)[last]
     echo "tail_b2_1_a_sn_v = $&drain"
-    let drain = v(xdut.xb2.xi1.xgb.sp)[last]
+    let drain = v(xdut.xb2.xi1.xgb_sp)[last]
     echo "tail_b2_1_b_sp_v = $&drain"
-    let drain = v(xdut.xb2.xi1.xgb.sn)[last]
+    let drain = v(xdut.xb2.xi1.xgb_sn)[last]
     echo "tail_b2_1_b_sn_v = $&drain"
-    let drain = v(xdut.xb2.xi2.xga.sp)[last]
+    let drain = v(xdut.xb2.xi2.xga_sp)[last]
     echo "tail_b2_2_a_sp_v = $&drain"
-    let drain = v(xdut.xb2.xi2.xga.sn)[last]
+    let drain = v(xdut.xb2.xi2.xga_sn)[last]
     echo "tail_b2_2_a_sn_v = $&drain"
-    let drain = v(xdut.xb2.xi2.xgb.sp)[last]
+    let drain = v(xdut.xb2.xi2.xgb_sp)[last]
     echo "tail_b2_2_b_sp_v = $&drain"
-    let drain = v(xdut.xb2.xi2.xgb.sn)[last]
+    let drain = v(xdut.xb2.xi2.xgb_sn)[last]
     echo "tail_b2_2_b_sn_v = $&drain"
-    let drain = v(xdut.xb3.xi1.xga.sp)[last]
+    let drain = v(xdut.xb3.xi1.xga_sp)[last]
     echo "tail_b3_1_a_sp_v = $&drain"
-    let drain = v(xdut.xb3.xi1.xga.sn)[last]
+    let drain = v(xdut.xb3.xi1.xga_sn)[last]
     echo "tail_b3_1_a_sn_v = $&drain"
-    let drain = v(xdut.xb3.xi1.xgb.sp)[last]
+    let drain = v(xdut.xb3.xi1.xgb_sp)[last]
     echo "tail_b3_1_b_sp_v = $&drain"
-    let drain = v(xdut.xb3.xi1.xgb.sn)[last]
+    let drain = v(xdut.xb3.xi1.xgb_sn)[last]
     echo "tail_b3_1_b_sn_v = $&drain"
-    let drain = v(xdut.xb3.xi2.xga.sp)[last]
+    let drain = v(xdut.xb3.xi2.xga_sp)[last]
     echo "tail_b3_2_a_sp_v = $&drain"
-    let drain = v(xdut.xb3.xi2.xga.sn)[last]
+    let drain = v(xdut.xb3.xi2.xga_sn)[last]
     echo "tail_b3_2_a_sn_v = $&drain"
-    let drain = v(xdut.xb3.xi2.xgb.sp)[last]
+    let drain = v(xdut.xb3.xi2.xgb_sp)[last]
     echo "tail_b3_2_b_sp_v = $&drain"
-    let drain = v(xdut.xb3.xi2.xgb.sn)[last]
+    let drain = v(xdut.xb3.xi2.xgb_sn)[last]
     echo "tail_b3_2_b_sn_v = $&drain"
   else
     echo "cm_err_code{$run}_mv = $&worst"
