@@ -57,3 +57,35 @@ Section 2 of "A wide-input-range OTA with output-signal-controlled source degene
 ## Stretch THD at 300 mVppd, attempt 3 of 3: longer triode devices
 
 In a cell with its outputs held, the source common mode rises with the square of the signal and lowers the triode conductance, and gates that follow it bring back about 1.5 dB (scratch cell deck). A longer device couples its gate to its channel more strongly through its own gate capacitance, so the devices were made 5.7 um by 1 um (compensation 3.6 um) on the divider of attempt 2 before the XRS change. THD at 300 mVppd was -34.75, -29.76 and -32.79 dBc at tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (codes 12, 7 and 17), and -41.12 dBc at ss_1v14_85. At 150 mVppd it was -48.31, -44.37 and -46.00 dBc (benches/degeneration.py on the attempt's netlist, not committed). The gain at tt_1v20_27 was 0.03 dB. In the filter the second harmonic of the source common mode is about half that of the held cell at the same swing (1.2 mV at B3 node 2, scratch transient deck), because the input common mode of each cell carries part of it in antiphase. At ss_1v14_m40 the longer device holds its conductance better than the 0.5 um device, so Gm was reached three codes lower, with less tail current and 2 dB worse THD. The row stays pending with the figures of attempt 2.
+
+## Cutoff out of reach at ss_1v14_85
+
+At slow process, 1.14 V and 85 C the first circuit reached 45.3 MHz at code 31 (`signoff sim signoff/outgmc7.toml cutoff --corner ss_1v14_85`, schematic). With vsdc forced from an ideal source in a scratch copy, the same corner needed vsdc near 1.1 V at code 31, above vdd - 0.15 V, because the 4 um triode devices had too little conductance at the slow, hot corner and vsdc had stopped following the code there. The triode devices are now wider (5.2 um under the 1/10 dividers), and vsdc comes from a new generator (next entry). The cutoff searches now pick codes 5 to 26 over every crossing of -40 and 85 C with 1.14 and 1.26 V at the four corners (`signoff sim ... cutoff --at temp=-40,85 --at vdd=1.14,1.26`, schematic, commit abdbd0a).
+
+## vsdc mirror in triode at 1.14 V
+
+The first vsdc replica was fed from the vbp line, whose devices run at gm/ID 6 for the loads. Above vsdc 0.9 V at 1.14 V its pmos mirror had 0.24 V across it against a saturation voltage of 0.34 V (PSP vdss, scratch operating-point deck at ss_1v14_85), so vsdc stopped following the code. The replica current now comes from a copy of the tail line (XNV) through a pmos line at gm/ID 13 (XPV, XPS), whose mirror saturates near 0.2 V.
+
+## Loaded gain under 26 dB at ss_1v14_85 with more current
+
+With the tuning span closed at ss_1v14_85, the B3 node-1 integrator at code 27 had a loaded gain of 25.9 dB and 98 uS per side at its output, 42 uS of it from the vbp loads and 18 uS from the cmg loads, which sit close to their saturation voltage at 1.14 V and 85 C (scratch node-admittance deck). Longer loads (L 1.5 um) gave only 26.7 dB. Following "Enhancing DC Gain of Op-Amp with Complementary Input" (section 2), two pmos bleeds on vbp now supply 40 % of each pair's current at its cascode source, so the loads and cascodes that set the output conductance carry less than the pair that sets gm. The gain bench gives 28.8 dB at ss_1v14_85 (code 26) and at least 28.8 dB at every crossing (`signoff sim ... gain`, schematic, commit abdbd0a).
+
+## Cascode in triode at ff_1v26_85
+
+The pair and its cascode must fit into the pair's gate-source voltage, because every integrator's output common mode is the next one's input common mode. At ff_1v26_85 that voltage was 0.33 V with the 250 um pair in weak inversion, so holding the pair's drain-source voltage at 0.19 V (finding 19) left the cascode 0.10 V against a saturation voltage of 0.16 V, and the loaded gain fell to 25.6 dB (scratch deck). The pair is now 150 um (gm/ID 22 instead of 24), which raises its gate-source voltage, the cascodes are 72 um, and the bleeds lower their current. The cascode keeps about 0.17 V at ff_1v26_85 (scratch operating-point deck). Lowering the tail drains did not help, since the pair and cascode share the same gate-source voltage whatever the tail drain is.
+
+## THD at 150 mVppd down 2.6 dB with the narrower pair
+
+The 150 um pair has less gm1 at the same current, so the degeneration factor at the design Gm fell from about 2.8 to 2.4, and THD at tt_1v20_27 went from -48.1 to -45.5 dBc (`signoff sim ... thd`, schematic, before the arrays were solved again). With the arrays solved again and the 1/10 dividers it is -46.8 dBc at tt_1v20_27 and -46.8 to -50.1 dBc at the other corners, against the -40 dBc of the row (commit 8e4d898). The cell's HD3 misses the plan's -47 dBc target at tt_1v20_27 and ss_1v14_m40 and stands in `signoff/pending`.
+
+## Group delay over 4 % with arrays solved for the first circuit
+
+After the corner changes the arrays still held the first circuit's node figures (C_in 248 fF, gain 29.4 dB, 115 ps of excess delay), while the new cell has 155 fF, 31 dB and 90 ps. The group-delay deviation reached 4.81 % at ss_1v14_m40 and 5.06 % at ss_1v14_85 (`signoff sim ... group_delay`, schematic). Solving the arrays again from the admittance bench (`make admittance`, `make arrays`) brought it to 0.45 to 1.78 % at the four corners.
+
+## Common-mode step overshoot of 38 % with 66 degrees of margin
+
+The first common-mode step bench gave 38.8 % overshoot at B3 node 1, code 31, tt_1v20_27, although the Tian probe gave 66 degrees there. With ideal tail current sources in a scratch copy the overshoot stayed at 40 %, so the coupling between integrators through the tails was not the cause. The loop gain had a pole near 8 MHz from the sense network (two 300 kohm rhigh legs against the amplifier's input, 30 fF bypasses), and the closed-loop common-mode impedance rose 50 % above its DC value near 20 MHz. Bypasses of 150 fF (10 um cap_cmim) make the sense a capacitive divider above 4 MHz. The worst overshoot is now 12 to 14.7 % over the four corners and every crossing, and the worst margin 71 degrees (`signoff sim ... cmfb`, schematic, commit 8e4d898).
+
+## Extracted filter benches twenty times slower than the schematic
+
+With Magic's extraction in every integrator, the cutoff bench took 5 min 21 s at tt_1v20_27 against 7 s on the schematic, with dynamic gmin stepping at each of its operating points. Magic writes every gate finger as a device of its own (512 in one integrator) and leaves the body of every rhigh piece as a floating node held by a 1e15 ohm resistor. layout/merge_fingers.py merges the fingers (30 devices) and drops the 58 floating bodies with the 295 fF that touch them, which the kit's rhigh model already carries. The same bench then took 13 s and gave the same cutoff within 0.01 MHz (scratch copy of the first drawn core).
