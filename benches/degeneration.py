@@ -63,8 +63,9 @@ def move_to_cms(project):
 
 def simulate(project, corners, jobs):
     out = project / "build" / "sim"
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(corners),
-               "-j", str(jobs), "--out", str(out)]
+    # the control case exists only in the schematic, so both cases simulate it, without mismatch
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(corners), "--schematic",
+               "--samples", "0", "-j", str(jobs), "--out", str(out)]
     print("+ (cd", project, "&&", " ".join(command) + ")", flush=True)
     result = subprocess.run(command, cwd=project)
     if result.returncode != 0:

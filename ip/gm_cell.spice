@@ -10,10 +10,11 @@ XM2 dp inn sn vss sg13_lv_nmos w=150u l=0.13u ng=30 ad=28.5p as=30p pd=161.4u ps
 XMC1 outn vcas dn vss sg13_lv_nmos w=72u l=0.26u ng=12 ad=13.68p as=15.48p pd=76.56u ps=89.16u
 XMC2 outp vcas dp vss sg13_lv_nmos w=72u l=0.26u ng=12 ad=13.68p as=15.48p pd=76.56u ps=89.16u
 
-* current bleed, 40 % of the pair current at the load density (L 1u, on vbp), so that the
-* cascodes and loads that set the output conductance carry less than the pair that sets gm
-XB1 dn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-XB2 dp vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+* current bleed, a quarter of the pair current at the load density (L 1u, on vbp), so that the
+* cascodes and loads that set the output conductance carry less than the pair that sets gm.
+* More bleed leaves the cascodes less current than the 128 uA peak of a 300 mVppd input
+XB1 dn vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+XB2 dp vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 
 * triode degeneration (L 0.5u); 5.2 um puts Gm at 0.85 mS with vsdc near 0.75 V at tt, which
 * leaves vsdc below vdd - 0.15 V at ss_1v14_85 code 31

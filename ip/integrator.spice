@@ -5,10 +5,10 @@
 XGA ap an outp outn sdcp sdcn vcas vtail vbp vdd vss gm_cell
 XGB bp bn outp outn sdcp sdcn vcas vtail vbp vdd vss gm_cell
 
-* split loads: 160 uA on vbp at gm/ID 6, 4.1 uA/um (L 1u), the rest of the 240 uA that the
+* split loads: 220 uA on vbp at gm/ID 6, 4.1 uA/um (L 1u), the rest of the 300 uA that the
 * bleeds leave after the cmg share
-XP1 outp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-XP2 outn vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+XP1 outp vbp vdd vdd sg13_lv_pmos w=56u l=1u ng=14 ad=10.64p as=11.84p pd=61.32u ps=69.92u
+XP2 outn vbp vdd vdd sg13_lv_pmos w=56u l=1u ng=14 ad=10.64p as=11.84p pd=61.32u ps=69.92u
 
 * 80 uA on cmg at gm/ID 6, 7.9 uA/um (L 0.5u), short to keep the cmg pole high
 XP3 outp cmg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u

@@ -68,7 +68,7 @@ The first vsdc replica was fed from the vbp line, whose devices run at gm/ID 6 f
 
 ## Loaded gain under 26 dB at ss_1v14_85 with more current
 
-With the tuning span closed at ss_1v14_85, the B3 node-1 integrator at code 27 had a loaded gain of 25.9 dB and 98 uS per side at its output, 42 uS of it from the vbp loads and 18 uS from the cmg loads, which sit close to their saturation voltage at 1.14 V and 85 C (scratch node-admittance deck). Longer loads (L 1.5 um) gave only 26.7 dB. Following "Enhancing DC Gain of Op-Amp with Complementary Input" (section 2), two pmos bleeds on vbp now supply 40 % of each pair's current at its cascode source, so the loads and cascodes that set the output conductance carry less than the pair that sets gm. The gain bench gives 28.8 dB at ss_1v14_85 (code 26) and at least 28.8 dB at every crossing (`signoff sim ... gain`, schematic, commit abdbd0a).
+With the tuning span closed at ss_1v14_85, the B3 node-1 integrator at code 27 had a loaded gain of 25.9 dB and 98 uS per side at its output, 42 uS of it from the vbp loads and 18 uS from the cmg loads, which sit close to their saturation voltage at 1.14 V and 85 C (scratch node-admittance deck). Longer loads (L 1.5 um) gave only 26.7 dB. Following "Enhancing DC Gain of Op-Amp with Complementary Input" (section 2), two pmos bleeds on vbp now supply a quarter of each pair's current at its cascode source, so the loads and cascodes that set the output conductance carry less than the pair that sets gm. A first bleed of 40 % left the cascodes about 114 uA at tt_1v20_27 against the 128 uA peak of each side's signal current at 300 mVppd, and THD at 300 mVppd fell to -30.4 dBc there; with a quarter it is -34.1 dBc (`signoff sim ... thd_full --samples 0`, schematic). The gain bench gives 28.0 dB at ss_1v14_85 (code 25) and at least 28.0 dB at every crossing (`signoff sim ... gain`, schematic, commit of this entry).
 
 ## Cascode in triode at ff_1v26_85
 
