@@ -17,28 +17,30 @@ PICTURE = ROOT / "doc" / "integrator_layout.png"
 
 # sizes as in ip/gm_cell.spice, ip/integrator.spice and ip/cmfb_amp.spice, in um
 SIZES = {
-    "pair": {"w": 250, "l": 0.13, "ng": 50},          # XM1 XM2
-    "cascode": {"w": 48, "l": 0.26, "ng": 8},         # XMC1 XMC2
-    "triode": {"w": 4, "l": 0.5, "ng": 2},            # XMR1 XMR2
+    "pair": {"w": 150, "l": 0.13, "ng": 30},          # XM1 XM2
+    "cascode": {"w": 72, "l": 0.26, "ng": 12},        # XMC1 XMC2
+    "bleed": {"w": 20, "l": 1.0, "ng": 4},            # XB1 XB2
+    "triode": {"w": 5.2, "l": 0.5, "ng": 2},          # XMR1 XMR2
     "tail": {"w": 160, "l": 0.5, "ng": 32},           # XMT1 XMT2
-    "load": {"w": 80, "l": 1.0, "ng": 16},            # XP1 XP2
+    "load": {"w": 40, "l": 1.0, "ng": 8},             # XP1 XP2
     "load_cm": {"w": 10, "l": 0.5, "ng": 2},          # XP3 XP4
     "cmfb_pair": {"w": 12, "l": 0.26, "ng": 2},       # XA.XMA XA.XMB
     "cmfb_load": {"w": 3.2, "l": 0.5, "ng": 1},       # XA.XPA XA.XPB
     "cmfb_tail": {"w": 20, "l": 0.5, "ng": 4},        # XA.XMT
-    "divider_low": {"w": 0.5, "l": 340},              # XRD1P XRD1N
+    "divider_low": {"w": 0.5, "l": 75.5},             # XRD1P XRD1N
     "divider_high": {"w": 0.5, "l": 680},             # XRD2P XRD2N
     "sense": {"w": 0.5, "l": 100},                    # XRSP XRSN
-    "bypass": {"w": 4.5, "l": 4.5},                   # XCBP XCBN
+    "compensation": {"w": 2.4, "l": 2.4},             # XCD2P XCD2N
+    "bypass": {"w": 10, "l": 10},                     # XCBP XCBN
     "core_cap": {"w": 14.1, "l": 14.1},               # XCUP XCUN
 }
 
 # how the devices are cut into pieces
-PAIR_PIECE = 25        # fingers of one input-pair piece, two rows of pieces in a cross-quad
+PAIR_PIECE = 15        # fingers of one input-pair piece, two rows of pieces in a cross-quad
 CASCODE_PIECE = 2      # fingers of one cascode piece
 TAIL_ROWS = 2
 LOAD_ROWS = 2
-RESISTOR_PIECE = 38    # longest divider piece; the pieces of one resistor are equal
+RESISTOR_PIECE = 38    # longest divider piece; every divider piece has one length
 SENSE_PIECE = 25
 DUMMIES = 2            # at each end of a resistor array
 
@@ -411,13 +413,18 @@ class Group:
     y1: float
     places: dict
     buses: dict = None
+    substrate: tuple = None  # y span of the ptap1 columns beside the group
+    well: tuple = None       # and of its ntap1 columns
 
 
 # groups
 
 def gm_cell(lay, name, inp, inn, left, y):
-    """One gm cell right of a tie column whose left edge is at left; returns the group with its own span."""
-    pair, cascode, triode, tail = (SIZES[key] for key in ("pair", "cascode", "triode", "tail"))
+    """One gm cell right of a tie column whose left edge is at left; returns the group with its own span.
+
+    The NMOS rows stand on the substrate, and the bleed row sits in an NWell just above the cascodes,
+    which keeps the bleed drains on the cascode sources short."""
+    pair, cascode, bleed, triode, tail = (SIZES[key] for key in ("pair", "cascode", "bleed", "triode", "tail"))
     sp, sn, dp, dn = (f"{name}_{net}" for net in ("sp", "sn", "dp", "dn"))
 
     tails = []
@@ -436,32 +443,48 @@ def gm_cell(lay, name, inp, inn, left, y):
     cascodes = [(cascode["l"], *(first if kind == 0 else second)) for kind in abba(2 * cascode["ng"] // CASCODE_PIECE, 0, 1)]
     cascodes = [(fingers_of(cascode), [(cascode["l"], *dummy("vss"))] + cascodes + [(cascode["l"], *dummy("vss"))])]
     specs = tails + [(fingers_of(triode), degeneration)] + pairs + cascodes
+    assert bleed["ng"] % 2 == 0
+    bleeds = [(fingers_of(bleed), [(bleed["l"], *shared(abba(bleed["ng"], dn, dp), "vdd", "vbp"))])]
 
-    nets = ["outp", dp, sp, inp, "sdcp", "vtail", "vcas", "sdcn", inn, sn, dn, "outn"]
-    width = max(max(row_width(lay, "nmos", w, p) for w, p in specs), len(nets) * TRUNK_PITCH + 1)
+    nets = ["outp", dp, sp, inp, "sdcp", "vtail", "vcas", "vbp", "sdcn", inn, sn, dn, "outn"]
+    width = max(max(row_width(lay, "nmos", w, p) for w, p in specs), row_width(lay, "pmos", *bleeds[0]),
+                len(nets) * TRUNK_PITCH + 1)
     x0 = snap(left + TIE + GAP)
     span = (x0, snap(x0 + width))
-    rails = {"vss": (snap(left + 0.1), snap(span[1] + GAP + TIE - 0.1))}
-    rows = rows_up(lay, "nmos", specs, (span[0] + span[1]) / 2, y, span, rails)
+    centre = (span[0] + span[1]) / 2
+    outer = (snap(left + 0.1), snap(span[1] + GAP + TIE - 0.1))
+    rows = rows_up(lay, "nmos", specs, centre, y, span, {"vss": outer})
+    substrate = (snap(y - 0.5), snap(rows[-1].top + 0.5))
+    well = snap(substrate[1] + 1.5)
+    rows += rows_up(lay, "pmos", bleeds, centre, well + 1.5, span, {"vdd": outer})
     top = rows[-1].top
+    lay.rect("psd", box(rows[-1].x0 - 0.18, rows[-1].y - 0.3, rows[-1].x1 + 0.18, rows[-1].y + fingers_of(bleed) + 0.55))
+    lay.rect("nwell", box(left - 0.5, well, span[1] + GAP + TIE + 0.5, top + 1.0))
 
     # buses of the lower level over the rows that they serve
     def middle(row, w, offset):
         return snap(row.y + w / 2 + offset * BUS_PITCH)
 
-    degenerating, cascoding = rows[TAIL_ROWS], rows[-1]
+    degenerating, cascoding, bleeding = rows[TAIL_ROWS], rows[-2], rows[-1]
     buses = {"vtail": middle(rows[0], fingers_of(tail), 0), "vss": middle(rows[1], fingers_of(tail), 0),
              "sdcp": middle(degenerating, fingers_of(triode), -1), "vsdc": middle(degenerating, fingers_of(triode), 0),
              "sdcn": middle(degenerating, fingers_of(triode), 1),
              "outp": middle(cascoding, fingers_of(cascode), -1), "vcas": middle(cascoding, fingers_of(cascode), 0),
-             "outn": middle(cascoding, fingers_of(cascode), 1)}
-    places = trunks(lay, nets, (span[0] + span[1]) / 2, y - 0.5, top + 0.5, rows, buses)
-    return Group(span[0], y - 0.5, span[1], top + 0.5, places, buses)
+             "outn": middle(cascoding, fingers_of(cascode), 1),
+             "vdd": middle(bleeding, fingers_of(bleed), -0.5), "vbp": middle(bleeding, fingers_of(bleed), 0.5)}
+    places = trunks(lay, nets, centre, y - 0.5, top + 0.5, rows, buses)
+    return Group(span[0], y - 0.5, span[1], top + 1.0, places, buses, substrate, (snap(well + 1.0), snap(top + 0.5)))
 
 
 def nmos_ties(lay, columns, y0, y1):
     for x in columns:
         tie(lay, "ptap1", x, y0, y1)
+
+
+def pmos_ties(lay, columns, y0, y1):
+    for x in columns:
+        tie(lay, "ntap1", x, y0, y1)
+        rail_column(lay, "vdd", x, y0, y1)
 
 
 def spread(counts):
@@ -542,7 +565,12 @@ def resistor_array(lay, width, chains, order, x, y, buses):
 def dividers():
     """The four divider legs, the two sides interleaved and each side's legs spread along it; the
     legs of the n side run the other way, so that the ends on outp and outn lie far apart."""
-    low, high = (pieces_of(SIZES[key], RESISTOR_PIECE) for key in ("divider_low", "divider_high"))
+    high = pieces_of(SIZES["divider_high"], RESISTOR_PIECE)
+
+    # the short legs take the long legs' piece, because neighbours of unequal length break Sal.d;
+    # 2 x 37.78 um stands for 75.5 um, well within the 1 % that LVS allows
+    low = (round(SIZES["divider_low"]["l"] / high[1]), high[1])
+    assert abs(low[0] * low[1] / SIZES["divider_low"]["l"] - 1) < 0.002
     chains = [("rd1p", "vsdc", "sdcp", *low, False), ("rd2p", "sdcp", "outp", *high, False),
               ("rd1n", "vsdc", "sdcn", *low, True), ("rd2n", "sdcn", "outn", *high, True)]
     sides = abba(2 * (low[0] + high[0]), 0, 2)
@@ -590,8 +618,9 @@ def cmfb(lay, left, y):
     """The cmfb amplifier: NMOS tail and common-centroid pair between ptap1 columns, PMOS loads above in their NWell."""
     pair, load, tail = SIZES["cmfb_pair"], SIZES["cmfb_load"], SIZES["cmfb_tail"]
     assert pair["ng"] == 2 and load["ng"] == 1
+    inputs = ("cms", "vcmref")  # gates of XMA and XMB
     nmos = [(fingers_of(tail), [(tail["l"], *shared(["st"] * (tail["ng"] // 2), "vss", "vbn"))]),
-            (fingers_of(pair), [(pair["l"], *dummy("vss")), (pair["l"], ["da", "st", "cmo", "st", "da"], abba(4, "cms", "vcmref")),
+            (fingers_of(pair), [(pair["l"], *dummy("vss")), (pair["l"], ["da", "st", "cmo", "st", "da"], abba(4, *inputs)),
                                 (pair["l"], *dummy("vss"))])]
     pmos = [(fingers_of(load), [(load["l"], *dummy("vdd")), (load["l"], ["da", "vdd", "cmo"], ["da", "cmo"]), (load["l"], *dummy("vdd"))])]
     nets = ["vss", "st", "da", "cms", "vcmref", "cmo", "vbn", "vdd"]
@@ -620,7 +649,8 @@ def cmfb(lay, left, y):
 
 def capacitor(lay, size, top_net, bottom_net, x, y, reach):
     """A cap_cmim with its lower left corner at (x, y). Its top plate leaves on TopMetal1 below the cap, and both
-    plates come down on Metal3 trunks to reach."""
+    plates run on Metal3 trunks to reach, or to reach = (top plate's, bottom plate's), below or above."""
+    top_reach, bottom_reach = reach if isinstance(reach, tuple) else (reach, reach)
     device = lay.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u")
     lay.place(device, x, y)
     plate = shifted(device.extent("m5"), x, y)
@@ -631,11 +661,11 @@ def capacitor(lay, size, top_net, bottom_net, x, y, reach):
     for metal in ("m5", "m4"):
         lay.rect(metal, landing, top_net)
     middle = (landing[0] + landing[2]) / 2
-    lay.rect("m3", box(middle - TRUNK / 2, reach, middle + TRUNK / 2, landing[3]), top_net)
+    lay.rect("m3", box(middle - TRUNK / 2, min(top_reach, landing[1]), middle + TRUNK / 2, max(top_reach, landing[3])), top_net)
     patch = box(plate[2] - 2.4, plate[1], plate[2] - 0.2, plate[1] + 2.2)
     lay.rect("m4", patch, bottom_net)
     middle = (patch[0] + patch[2]) / 2
-    lay.rect("m3", box(middle - TRUNK / 2, reach, middle + TRUNK / 2, patch[3]), bottom_net)
+    lay.rect("m3", box(middle - TRUNK / 2, min(bottom_reach, patch[1]), middle + TRUNK / 2, max(bottom_reach, patch[3])), bottom_net)
     return Group(plate[0], landing[1], plate[2], plate[3], {})
 
 
@@ -663,17 +693,28 @@ def draw(gdstk):
     assert SIZES["divider_low"]["w"] == SIZES["divider_high"]["w"]
     low = resistor_array(lay, SIZES["divider_low"]["w"], chains, order, 0.2, 6.0, lower_y)
     top = max(low.y1, first.y1)
-    nmos_ties(lay, columns, first.y0, first.y1)
+    nmos_ties(lay, columns, *first.substrate)
     for x in columns:
-        rail_column(lay, "vss", x, first.y0, first.y1)
+        rail_column(lay, "vss", x, *first.substrate)
+    pmos_ties(lay, columns, *first.well)
     right = columns[-1] + TIE
 
+    # compensation caps right of the second gm cell, between the gate and output buses that they join
+    x = snap(right + CAP_SPACE)
+    ends = {}
+    for gate, output in (("sdcp", "outp"), ("sdcn", "outn")):
+        reach = (lower_y[gate] - BUS / 2 - 0.3, lower_y[output] + BUS / 2 + 0.3)
+        made = capacitor(lay, SIZES["compensation"], gate, output, x, lower_y["sdcn"] + 5.0, reach)
+        ends[gate] = ends[output] = made.x1
+        x = snap(made.x1 + CAP_SPACE)
+    top = max(top, made.y1)
+
     for net, y in lower_y.items():
-        bus(lay, net, y, low.x0, right)
+        bus(lay, net, y, columns[0] if net in ("vdd", "vbp") else low.x0, ends.get(net, right))
 
     # upper level: sense resistors and their bypass caps, loads, cmfb amplifier and core caps
     base = snap(top + 3.0)
-    upper_buses = ["outp", "vss", "cms", "vdd", "outn"]
+    upper_buses = ["outp", "vss", "cms", "vbp", "vdd", "outn"]
     upper_y = {net: snap(base + 1.0 + n * BUS_PITCH) for n, net in enumerate(upper_buses)}
     band = max(upper_y.values()) + BUS / 2
     resistors = sense(lay, 0.2, base + 2.5, upper_y)
@@ -693,7 +734,7 @@ def draw(gdstk):
         bus(lay, net, y, 0, x)
 
     # risers between the levels, over the first gm cell
-    for n, net in enumerate(("outp", "vss", "outn")):
+    for n, net in enumerate(("outp", "vss", "outn", "vbp", "vdd")):
         riser(lay, net, first.x0 + 2.0 + n * 2.0, lower_y[net], upper_y[net])
 
     # ports
