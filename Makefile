@@ -43,7 +43,8 @@ lvs:
 	signoff run signoff/integrator.toml --only lvs
 
 pex:
-	signoff extract signoff/integrator.toml integrator
+	signoff extract -D merged= signoff/integrator.toml integrator
+	$(PYTHON) layout/merge_fingers.py build/extracted/integrator.spice build/extracted/integrator_merged.spice
 
 budget model sweeps datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
