@@ -3,7 +3,9 @@
 
 Magic extracts every gate finger of a kit PCell as a device of its own. Fingers with the same
 model, length, gate and bulk between the same two nets are one device: their widths add, so do
-their junction areas and perimeters on each of the two nets, and ng counts them.
+their junction areas and perimeters on each of the two nets, and ng counts them. The kit's PSP
+cards divide the outer fringe capacitance (cfrw) by ng, so a merged device carries less gate
+fringe than its fingers simulated one by one, as the schematic's own multi-finger devices do.
 
 Magic also leaves the body of every rhigh piece as a node held only by a 1e15 ohm resistor to
 ground, with capacitance to the substrate and to its neighbours. The kit's rhigh model already
