@@ -6,25 +6,29 @@ The integrator core (ip/integrator.spice with ip/gm_cell.spice and ip/cmfb_amp.s
 
 ## Floorplan
 
-The lower level holds the divider array and the two gm cells, each between ptap1 columns. The upper level holds the sense resistors with their bypass capacitors, the PMOS loads, the cmfb amplifier and the two 0.3 pF core capacitors.
+The lower level holds the divider array, the two gm cells and the two compensation capacitors. Each gm cell stands between ptap1 columns, with its two current bleeds in a PMOS row just above its cascodes, in an NWell between ntap1 columns. The compensation capacitors stand right of the second gm cell. The upper level holds the sense resistors with their bypass capacitors, the PMOS loads, the cmfb amplifier and the two 0.3 pF core capacitors.
 
 | group | arrangement |
 |---|---|
-| input pairs | two pieces of 25 fingers per device in a cross-quad of two rows, with a shorted dummy at each row end |
+| input pairs | two pieces of 15 fingers per device in a cross-quad of two rows, with a shorted dummy at each row end |
 | triode pairs | one piece of four fingers in ABBA between the sources, dummies at both ends |
-| cascodes | pieces of two fingers in ABBAABBA, dummies at both ends |
+| cascodes | pieces of two fingers in ABBAABBAABBA, dummies at both ends |
+| bleeds | one row of drains in ABBA on shared vdd sources, dummy fingers at both ends, above the cascodes |
 | tails | two rows of drains in ABBA and BAAB on shared vss sources, dummy fingers at both ends |
 | split loads | the vbp loads in two rows as the tails, the cmg loads beside each other in one piece, in one NWell between ntap1 columns |
-| dividers | 9 and 18 equal rhigh pieces per side, the sides interleaved ABBA and each side's legs spread along it, two dummies at each end |
-| sense resistors | four pieces per side in ABBA, two dummies at each end, bypass capacitors beside them |
+| dividers | 2 and 18 equal rhigh pieces of 37.78 um per side, the sides interleaved ABBA and each side's legs spread along it, two dummies at each end |
+| compensation capacitors | one cap_cmim of 2.4 um per side, top plate on sdcp or sdcn, bottom plate on outp or outn |
+| sense resistors | four pieces per side in ABBA, two dummies at each end, bypass capacitors of 10 um beside them |
 | cmfb amplifier | tail and a common-centroid pair (ABBA fingers on a shared source) between ptap1 columns, diode loads in their NWell above |
 | core capacitors | one cap_cmim of 14.1 um per side, the top plate taken out on TopMetal1 |
+
+Every divider piece has the same length, because neighbouring rhigh pieces of unequal length violate Sal.d. The short legs are therefore drawn as 2 x 37.78 um (75.56 um against 75.5 um in the schematic), which lies well within the 1 % that LVS allows.
 
 The legs of the n side run the other way along the divider and sense arrays, so that the ends on outp and outn lie far apart. Series pieces are joined on Metal2 rows below and above each array. LVS merges them back into one resistor and drops every dummy, whose terminals are all on one net.
 
 ## Wiring
 
-Each row of transistors carries its source and drain straps on Metal2 over the active, with a rail strap between the two signal halves, and its gate straps on Metal2 above the poly bars. Each net of a group runs on one Metal3 trunk over the straps that it serves. Metal4 buses join the groups of a level, and Metal5 risers join outp, vss and outn between the levels. A via array is placed wherever two metals of one net overlap.
+Each row of transistors carries its source and drain straps on Metal2 over the active, with a rail strap between the two signal halves, and its gate straps on Metal2 above the poly bars. Each net of a group runs on one Metal3 trunk over the straps that it serves. The pair drains (the cascode sources) run on their trunks from the pair rows through the cascode row to the bleed row, which keeps the bleed drains short. Metal4 buses join the groups of a level, and Metal5 risers join outp, vss, outn, vbp and vdd between the levels. A via array is placed wherever two metals of one net overlap. The compensation capacitors reach the sdcp and sdcn buses and the outp and outn buses on Metal3.
 
 | port | label |
 |---|---|
@@ -36,29 +40,50 @@ Each row of transistors carries its source and drain straps on Metal2 over the a
 
 ## Substrate ties
 
-Three ptap1 columns stand beside the NMOS rows of the two gm cells, and two beside the cmfb amplifier. Every N+ active lies within 20 um of a tie (the kit's LU.b). The planted fault tests/faults/substrate_ties_removed.patch leaves out the gm cells' columns. Their rows then lie more than 20 um from the cmfb amplifier's ties, and signoff's drc reports LU.b.
+Three ptap1 columns stand beside the NMOS rows of the two gm cells, and two beside the cmfb amplifier. Every N+ active lies within 20 um of a tie (the kit's LU.b). The planted fault tests/faults/substrate_ties_removed.patch leaves out the gm cells' ptap1 columns. Their rows then lie more than 20 um from the cmfb amplifier's ties, and signoff's drc reports LU.b (37 places in the run below).
+
+## Simulation netlist
+
+Magic extracts every gate finger as a device of its own and leaves each rhigh body as a floating node held by a 1e15 ohm resistor. `make pex` therefore runs `signoff extract` for Magic's netlist (build/extracted/integrator.spice) and then `layout/merge_fingers.py`, which merges the parallel fingers and drops the floating bodies with their capacitors into build/extracted/integrator_merged.spice. signoff/integrator.toml names that file as the core's extracted netlist through its `merged` variable. `signoff extract` copies a cell's own extracted netlist in place of Magic's, so `make pex` clears the variable (`-D merged=`) to get Magic's netlist. A layout change needs `make layout pex` before a sign-off, and so does a planted fault that changes the layout and is judged by simulation.
+
+On the committed layout the merge gives 390 fingers in 34 MOS devices (29 of the schematic and 5 groups of dummies) beside 56 rhigh pieces and 6 cap_cmim. It drops 56 floating bodies with 230.4 fF, which leaves 1150.4 fF of Magic's 1380.8 fF. The kit's PSP cards divide the outer fringe capacitance (cfrw) by ng, so a merged device carries less gate fringe than its fingers simulated one by one. The schematic describes its devices with ng as well, so the merged netlist is the one to compare with it. `signoff sim signoff/integrator.toml core_gain --corner tt_1v20_27`, with `-D merged=` naming each netlist (empty for Magic's) and with klu added to the options for the KLU rows, gave these figures, two runs at a time:
+
+| netlist | solver | run time | Gm lag at 116 MHz (degrees) |
+|---|---|---|---|
+| merged | default | 62 s | 3.56 |
+| merged | KLU | 41 s | 3.56 |
+| merged, floating bodies kept | KLU | 38 s | 3.56 |
+| Magic's, fingers kept, floating bodies dropped | KLU | 3 min 51 s | 4.85 |
+| Magic's | KLU | 3 min 37 s | 4.85 |
+| Magic's, fingers kept, floating bodies dropped | default | no result after 10 min | |
+| schematic | default | 26 s | 3.89 |
+
+The loaded gain (31.21 dB), the code (13) and Gm (0.847 mS) were the same in every case. The run time comes from the finger count, whereas the floating bodies change neither the figures nor the time. Every operating point of the bench went through gmin stepping, on the schematic as well. KLU is not needed on the merged netlist, so the configuration leaves it out, since it breaks `.noise`.
 
 ## Sign-off
 
-`signoff/integrator.toml` (kind analog) runs the kit's DRC decks, LVS against the three schematic files, the capacitance-only extraction and the `core_gain` bench on the extracted netlist at the four corners. The bench includes the bias, the DAC and the arrays itself, because they are no cells of that configuration, and probes the integrator's ports only. It solves with KLU: the default solver took more than 15 minutes for one operating point of the eight extracted integrators of the bench, KLU 22 s.
+`signoff/integrator.toml` (kind analog) runs the kit's DRC decks, LVS against the three schematic files, the match of the merged netlist, and the `core_gain` bench on it at the four corners. The bench includes the bias, the DAC and the arrays itself, because they are no cells of that configuration, and probes the integrator's ports only.
 
-The figures come from `signoff run -j 1 signoff/integrator.toml` on the layout that the committed script draws, with the schematic values from `signoff sim signoff/integrator.toml core_gain --schematic` at ss_1v14_85 and the CI sign-off run of README.md elsewhere.
+The extracted figures come from `signoff run -j 2 signoff/integrator.toml` on the layout that the committed script draws, after `make layout pex`. The schematic figures come from `signoff sim signoff/integrator.toml core_gain --schematic` at each corner.
 
 | figure | extracted layout | schematic |
 |---|---|---|
-| area (um2) | 9449.3 | |
-| wiring capacitance (fF) | 1448 | |
-| DRC, LVS | no violation; 35 devices and 16 ports match | |
-| loaded DC gain, tt_1v20_27 (dB) | 29.40 | 29.39 |
-| loaded DC gain, ss_1v14_m40 (dB) | 29.12 | 29.12 |
-| loaded DC gain, ss_1v14_85 (dB) | 25.90 | 25.90 |
-| loaded DC gain, ff_1v26_85 (dB) | 27.63 | 27.63 |
-| Gm at the chosen code, tt_1v20_27 (mS) | 0.856 | |
-| Gm lag at 116 MHz, tt_1v20_27 (degrees) | 5.72 | 4.8 |
-| Gm lag at 116 MHz, ss_1v14_85 (degrees) | 4.96 | 4.21 |
+| area (um2) | 10250.4 | |
+| wiring capacitance of the merged netlist (fF) | 1150.4 | |
+| DRC, LVS | no violation; 41 devices and 16 ports match | |
+| loaded DC gain, tt_1v20_27 (dB) | 31.21 | 31.21 |
+| loaded DC gain, ss_1v14_m40 (dB) | 30.90 | 30.90 |
+| loaded DC gain, ss_1v14_85 (dB) | 29.07 | 29.07 |
+| loaded DC gain, ff_1v26_85 (dB) | 29.53 | 29.55 |
+| code, tt / ss_1v14_m40 / ss_1v14_85 / ff_1v26_85 | 13 / 13 / 19 / 16 | 13 / 13 / 19 / 17 |
+| Gm at the chosen code, tt_1v20_27 (mS) | 0.847 | 0.847 |
+| Gm lag at 116 MHz, tt_1v20_27 (degrees) | 3.56 | 3.89 |
+| Gm lag at 116 MHz, ss_1v14_m40 (degrees) | 2.90 | 3.39 |
+| Gm lag at 116 MHz, ss_1v14_85 (degrees) | 3.44 | 3.73 |
+| Gm lag at 116 MHz, ff_1v26_85 (degrees) | 3.69 | 3.96 |
 
-The gain at ss_1v14_85 misses 26 dB on the schematic too, so it is the circuit's and stands in signoff/pending. The layout adds about 0.8 degrees of Gm lag. The extraction puts 37 fF between each pair drain and its source, about 100 fF on each source node and 115 to 121 fF on each output, of which 7.7 fF lie between outp and outn.
+The extraction puts 26 fF between each pair drain and its source, 74 to 78 fF on each pair drain, 88 fF on each source node, 39 to 40 fF on sdcp and sdcn and 112 to 116 fF on each output, of which 8.2 fF lie between outp and outn. It also puts 11.3 fF between each pair drain and the output of its cascode (the adjacent straps of the cascode row). That capacitance carries the drain current past the cascode at high frequency, which is the likely reason why the extracted Gm lags less than the schematic's.
 
 ## The whole filter with the extracted core
 
-With integrator in place of gm_cell and cmfb_amp in signoff/outgmc7.toml (its layout, the three schematic files and `parasitics = "c"`) and KLU in its options, `signoff sim` at tt_1v20_27 gave a cutoff of 49.59 MHz at code 10 (2 min) and a function gain of -1.35 dB at code 10 (5.5 min), against 50.34 MHz and -1.33 dB at code 12 on the schematic. The gain bench gave the same figures as `core_gain`. signoff renames a probe of a cell instantiated in the deck itself (v(xi1.xga.sp) in gain.sp), but not one below another subcircuit. So function.sp (its 28 tail probes) and startup.sp (its save list and 28 tail probes) must probe v(xdut.xb3.xi1.xga_sp) in place of v(xdut.xb3.xi1.xga.sp) once the core is extracted there. The noise bench cannot take KLU, so that configuration needs it per bench.
+signoff/outgmc7.toml still simulates the schematic core. signoff renames a probe of a cell instantiated in the deck itself (v(xi1.xga.sp) in gain.sp), but not one below another subcircuit. So function.sp (its 28 tail probes) and startup.sp (its save list and 28 tail probes) must probe v(xdut.xb3.xi1.xga_sp) in place of v(xdut.xb3.xi1.xga.sp) once the core is extracted there. The planted fault tests/faults/cmfb_inputs_swapped.patch swaps the cmfb amplifier's inputs in the schematic and in the layout script alike. With the extracted core in the filter, its fault entry must rebuild the layout and the merged netlist (`build = "make layout pex"`). The patched layout passes DRC and LVS against the patched schematic.
