@@ -64,7 +64,7 @@ The loaded gain (31.21 dB), the code (13) and Gm (0.847 mS) were the same in eve
 
 `signoff/integrator.toml` (kind analog) runs the kit's DRC decks, LVS against the three schematic files, the match of the merged netlist, and the `core_gain` bench on it at the four corners. The bench includes the bias, the DAC and the arrays itself, because they are no cells of that configuration, and probes the integrator's ports only.
 
-The extracted figures come from `signoff run -j 2 signoff/integrator.toml` on the layout that the committed script draws, after `make layout pex`. The schematic figures come from `signoff sim signoff/integrator.toml core_gain --schematic` at each corner.
+The extracted figures come from `signoff run -j 2 signoff/integrator.toml` at commit 77bec31, after `make layout pex`, which ended in SIGNOFF PASS after 3 min 13 s. The schematic figures come from `signoff sim signoff/integrator.toml core_gain --schematic` at each corner.
 
 | figure | extracted layout | schematic |
 |---|---|---|
