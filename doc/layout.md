@@ -53,12 +53,13 @@ On the committed layout the merge gives 390 fingers in 34 MOS devices (29 of the
 | merged | default | 62 s | 3.56 |
 | merged | KLU | 41 s | 3.56 |
 | merged, floating bodies kept | KLU | 38 s | 3.56 |
+| merged, floating bodies kept | default | no result after 10 min (3 of 17 operating points) | |
 | Magic's, fingers kept, floating bodies dropped | KLU | 3 min 51 s | 4.85 |
 | Magic's | KLU | 3 min 37 s | 4.85 |
 | Magic's, fingers kept, floating bodies dropped | default | no result after 10 min | |
 | schematic | default | 26 s | 3.89 |
 
-The loaded gain (31.21 dB), the code (13) and Gm (0.847 mS) were the same in every case. The run time comes from the finger count, whereas the floating bodies change neither the figures nor the time. Every operating point of the bench went through gmin stepping, on the schematic as well. KLU is not needed on the merged netlist, so the configuration leaves it out, since it breaks `.noise`.
+The loaded gain (31.21 dB), the code (13) and Gm (0.847 mS) were the same in every case. With KLU the run time follows the finger count, and the floating bodies change neither the figures nor the time. The default solver needs both the merge and the dropped bodies, and with either left out it stalled in gmin stepping. Every operating point of the bench went through gmin stepping, on the schematic as well. KLU is not needed on the merged netlist, so the configuration leaves it out, since it breaks `.noise`.
 
 ## Sign-off
 
