@@ -16,7 +16,7 @@ tables:
 
 admittance:
 	signoff sim $(CONFIG) admittance --corner $(ADMITTANCE_CORNER)
-	$(PYTHON) ip/node_admittance.py $(ADMITTANCE_LOG) --corner $(ADMITTANCE_CORNER)
+	$(PYTHON) ip/node_admittance.py $(ADMITTANCE_LOG) --corner $(ADMITTANCE_CORNER) --netlist extracted
 
 arrays:
 	$(PYTHON) ip/cap_arrays.py

@@ -19,10 +19,10 @@ PICTURE = ROOT / "doc" / "integrator_layout.png"
 SIZES = {
     "pair": {"w": 150, "l": 0.13, "ng": 30},          # XM1 XM2
     "cascode": {"w": 72, "l": 0.26, "ng": 12},        # XMC1 XMC2
-    "bleed": {"w": 20, "l": 1.0, "ng": 4},            # XB1 XB2
+    "bleed": {"w": 12, "l": 1.0, "ng": 4},            # XB1 XB2
     "triode": {"w": 5.2, "l": 0.5, "ng": 2},          # XMR1 XMR2
     "tail": {"w": 160, "l": 0.5, "ng": 32},           # XMT1 XMT2
-    "load": {"w": 40, "l": 1.0, "ng": 8},             # XP1 XP2
+    "load": {"w": 56, "l": 1.0, "ng": 14},            # XP1 XP2
     "load_cm": {"w": 10, "l": 0.5, "ng": 2},          # XP3 XP4
     "cmfb_pair": {"w": 12, "l": 0.26, "ng": 2},       # XA.XMA XA.XMB
     "cmfb_load": {"w": 3.2, "l": 0.5, "ng": 1},       # XA.XPA XA.XPB
