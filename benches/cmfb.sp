@@ -97,26 +97,27 @@ set plus = ( pp b1v1p b1p b2v1p b2p b3v1p outp )
 set minus = ( pn b1v1n b1n b2v1n b2n b3v1n outn )
 
 * 1 uA per output (0.25 % of the load current) with a 1 ns edge at 20 ns moves the common
-* mode by about 1 to 2 mV, well inside the amplifier's linear range. the slowest tails
-* settle in about 400 ns, so the final value is the mean from 800 ns to 1 us.
+* mode by about 1 to 2 mV, well inside the amplifier's linear range. B3 node 1 at code 31 is
+* within 0.1 % of its final value 300 ns after the step, so the final value is the mean from
+* 400 ns to 500 ns.
 set t0 = 20n
 set t1 = 21n
 set istep = 1u
-set tsettle = 800n
-set tstop = 1u
+set tsettle = 400n
+set tstop = 500n
 foreach code 0 31
   alterparam code = $code
   reset
   foreach node p b1_1 b1_2 b2_1 b2_2 b3_1 b3_2
     * run 1, voltage injection
     alter vi_$node acmag = 1
-    ac dec 20 100k 10g
+    ac dec 20 1meg 3g
     set run1 = $curplot
 
     * run 2, current injection
     alter vi_$node acmag = 0
     alter ii_$node acmag = 1
-    ac dec 20 100k 10g
+    ac dec 20 1meg 3g
     alter ii_$node acmag = 0
 
     * loop gain and margin

@@ -27,13 +27,13 @@ XRD2N sdcn outn vss rhigh w=0.5u l=680u
 XCD2P sdcp outp cap_cmim w=2.4u l=2.4u
 XCD2N sdcn outn cap_cmim w=2.4u l=2.4u
 
-* common-mode sense, 300 kohm per side. The 150 fF bypasses make the sense a capacitive
-* divider above 4 MHz; with 30 fF against the amplifier's input the sense lagged near 12 MHz,
-* and a common-mode current step overshot by 38 %
+* common-mode sense, 300 kohm per side. The 220 fF bypasses make the sense a capacitive
+* divider above 3 MHz; with 30 fF against the amplifier's input and its wiring the sense lagged
+* near 12 MHz, and a common-mode current step overshot by 38 %
 XRSP outp cms vss rhigh w=0.5u l=100u
 XRSN outn cms vss rhigh w=0.5u l=100u
-XCBP outp cms cap_cmim w=10u l=10u
-XCBN outn cms cap_cmim w=10u l=10u
+XCBP outp cms cap_cmim w=12u l=12u
+XCBN outn cms cap_cmim w=12u l=12u
 
 XA cms vcmref cmo vbn vdd vss cmfb_amp
 

@@ -31,7 +31,7 @@ SIZES = {
     "divider_high": {"w": 0.5, "l": 680},             # XRD2P XRD2N
     "sense": {"w": 0.5, "l": 100},                    # XRSP XRSN
     "compensation": {"w": 2.4, "l": 2.4},             # XCD2P XCD2N
-    "bypass": {"w": 10, "l": 10},                     # XCBP XCBN
+    "bypass": {"w": 12, "l": 12},                     # XCBP XCBN
     "core_cap": {"w": 14.1, "l": 14.1},               # XCUP XCUN
 }
 

@@ -10,14 +10,20 @@ fringe than its fingers simulated one by one, as the schematic's own multi-finge
 Magic also leaves the body of every rhigh piece as a node held only by a 1e15 ohm resistor to
 ground, with capacitance to the substrate and to its neighbours. The kit's rhigh model already
 carries its body capacitance, and these nodes made every operating point of the filter fall back
-to gmin stepping, so they are dropped with the capacitors that touch them. Every other line passes
-through unchanged.
+to gmin stepping, so they are dropped with the capacitors that touch them.
+
+Each long rhigh resistor is drawn as a row of equal pieces joined by metal. A node that only joins
+two rhigh pieces, and is neither a port nor a terminal of any other device, is removed: the pieces
+of a chain become one rhigh of their summed length, as in the schematic, and each capacitor on a
+removed node is split in halves between the two ends of its chain, so the capacitance is kept.
+Dummies whose terminals all sit on one net carry no current and are dropped. Every other line
+passes through unchanged.
 """
 
 import argparse
 import re
 import sys
-from collections import OrderedDict
+from collections import OrderedDict, defaultdict
 from pathlib import Path
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
@@ -96,6 +102,87 @@ def merge(text):
     return "\n".join(merged) + "\n", sum(g["ng"] for g in groups.values()), len(groups), len(bodies), dropped
 
 
+def join_series(text):
+    """Joins chains of rhigh pieces and drops shorted dummies; returns the text and the counts."""
+    lines = text.splitlines()
+    header = next((line for line in lines if line.lower().startswith(".subckt")), None)
+    if header is None:
+        raise ValueError("no .subckt line")
+    ports = set(header.split()[2:])
+    pieces, devices = [], set()
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0][0] in "xX" and len(tokens) > 4 and tokens[4] == "rhigh":
+            pieces.append(tokens)
+        elif tokens and tokens[0][0] in "xX":
+            positional = [t for t in tokens[1:] if "=" not in t]
+            devices.update(positional[:-1])
+    ends = defaultdict(list)
+    for index, tokens in enumerate(pieces):
+        for node in tokens[1:3]:
+            ends[node].append(index)
+    links = {node for node, found in ends.items() if len(found) == 2 and node not in ports and node not in devices}
+
+    chains, seen = [], set()
+    for index in range(len(pieces)):
+        if index in seen:
+            continue
+        seen.add(index)
+        members, terminals = [index], list(pieces[index][1:3])
+        for side in (0, 1):
+            node = terminals[side]
+            while node in links:
+                following = [other for other in ends[node] if other not in seen]
+                if not following:
+                    break
+                seen.add(following[0])
+                members.append(following[0])
+                piece = pieces[following[0]]
+                node = piece[2] if piece[1] == node else piece[1]
+            terminals[side] = node
+        chains.append((terminals, members))
+
+    where = {}
+    for terminals, members in chains:
+        for member in members:
+            for node in pieces[member][1:3]:
+                if node in links:
+                    where[node] = terminals
+
+    out, kept, dummies = [], 0, 0
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0][0] in "xX" and len(tokens) > 4 and tokens[4] == "rhigh":
+            continue
+        if tokens and tokens[0][0] in "xX" and len(tokens) > 5 and tokens[5] in MOS and len(set(tokens[1:5])) == 1:
+            dummies += 1
+            continue
+        if tokens and tokens[0][0] in "cC" and (tokens[1] in where or tokens[2] in where):
+            capacitance = value(tokens[3])
+            left = [(tokens[1], 1.0)] if tokens[1] not in where else [(node, 0.5) for node in where[tokens[1]]]
+            right = [(tokens[2], 1.0)] if tokens[2] not in where else [(node, 0.5) for node in where[tokens[2]]]
+            for n, ((a, share_a), (b, share_b)) in enumerate((x, y) for x in left for y in right):
+                if a != b:
+                    out.append(f"{tokens[0]}_{n} {a} {b} {capacitance * share_a * share_b:.6g}")
+            continue
+        if line.lower().startswith(".ends"):
+            for n, (terminals, members) in enumerate(chains):
+                if terminals[0] == terminals[1]:
+                    dummies += len(members)
+                    continue
+                first = pieces[members[0]]
+                params = dict(t.split("=", 1) for t in first[5:])
+                widths = {dict(t.split("=", 1) for t in pieces[m][5:])["w"] for m in members}
+                if len(widths) != 1:
+                    raise ValueError(f"rhigh chain {first[0]} joins pieces of widths {sorted(widths)}")
+                length = sum(value(dict(t.split("=", 1) for t in pieces[m][5:])["l"]) for m in members)
+                params["l"] = f"{length * 1e6:.6g}u"
+                out.append(" ".join([first[0], *terminals, first[3], "rhigh", *(f"{k}={v}" for k, v in params.items())]))
+                kept += 1
+        out.append(line)
+    return "\n".join(out) + "\n", len(pieces), kept, dummies
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("extracted", type=Path)
@@ -104,13 +191,16 @@ def main(argv=None):
     if not args.extracted.is_file():
         sys.exit(f"merge_fingers: {args.extracted} does not exist")
     text, fingers, devices, bodies, dropped = merge(args.extracted.read_text())
+    text, pieces, resistors, dummies = join_series(text)
     if devices == 0:
         sys.exit(f"merge_fingers: no MOS device in {args.extracted}")
     header = (f"* generated by layout/merge_fingers.py from {args.extracted.name}: {fingers} fingers in {devices} devices,\n"
-              f"* {bodies} floating resistor bodies dropped with {dropped * 1e15:.1f} fF\n")
+              f"* {bodies} floating resistor bodies dropped with {dropped * 1e15:.1f} fF,\n"
+              f"* {pieces} rhigh pieces joined into {resistors} chains, {dummies} shorted dummies dropped\n")
     args.merged.parent.mkdir(parents=True, exist_ok=True)
     args.merged.write_text(header + text)
-    print(f"merge_fingers: {fingers} fingers in {devices} devices, {bodies} floating bodies with {dropped * 1e15:.1f} fF dropped, {args.merged}")
+    print(f"merge_fingers: {fingers} fingers in {devices} devices, {bodies} floating bodies with {dropped * 1e15:.1f} fF dropped, "
+          f"{pieces} rhigh pieces in {resistors} chains, {dummies} dummies dropped, {args.merged}")
 
 
 if __name__ == "__main__":

@@ -28,7 +28,7 @@ def devices(text):
 def test_fingers_of_one_device_merge_in_either_orientation():
     text, fingers, count, bodies, dropped = merge_fingers.merge(CASE.read_text())
     found = devices(text)
-    assert (fingers, count) == (4, 3)
+    assert (fingers, count) == (5, 4)
     nodes, params = found["X0"]
     assert nodes == ["a", "g", "b", "vss", "sg13_lv_nmos"]
     assert params["w"] == "10u" and params["ng"] == "2" and params["l"] == "0.13u"
@@ -39,7 +39,7 @@ def test_fingers_of_one_device_merge_in_either_orientation():
 
 def test_other_length_and_kind_stay_apart():
     found = devices(merge_fingers.merge(CASE.read_text())[0])
-    assert set(found) == {"X0", "X2", "X3"}
+    assert set(found) == {"X0", "X2", "X3", "X6"}
     assert found["X2"][1]["ng"] == "1" and found["X3"][0][4] == "sg13_lv_pmos"
 
 
@@ -47,7 +47,31 @@ def test_floating_bodies_go_with_their_capacitors():
     text, _, _, bodies, dropped = merge_fingers.merge(CASE.read_text())
     assert bodies == 1 and dropped == pytest.approx(5e-15)
     assert "net_5_6" not in text and "Rfloat" not in text
-    assert "Cw0 a b 1e-15" in text and "X4 net_1_2 net_3_4 vss rhigh" in text
+    assert "Cw0 a b 1e-15" in text and "X4 a net_3_4 vss rhigh" in text
+
+
+def joined():
+    return merge_fingers.join_series(merge_fingers.merge(CASE.read_text())[0])
+
+
+def test_series_pieces_become_one_resistor_with_their_capacitance():
+    text, pieces, resistors, dummies = joined()
+    assert (pieces, resistors) == (4, 1)
+    assert "X4 a b vss rhigh l=50u w=0.5u b=0" in text
+    assert "net_3_4" not in text
+    assert "Cw3_0 a vss 2e-15" in text and "Cw3_1 b vss 2e-15" in text
+
+
+def test_shorted_dummies_go():
+    text, _, _, dummies = joined()
+    assert dummies == 3
+    assert "X6 " not in text and "X7 " not in text and "net_7_8" not in text
+
+
+def test_chain_of_two_widths_fails():
+    bad = CASE.read_text().replace("X5 net_3_4 b vss rhigh l=25u w=0.5u", "X5 net_3_4 b vss rhigh l=25u w=1u")
+    with pytest.raises(ValueError):
+        merge_fingers.join_series(merge_fingers.merge(bad)[0])
 
 
 def test_garbled_width_fails():
