@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification, and the faults found were fixed in the plan before the first transistor cut. A second reading of the plan added two cases. The table keeps every failing case with its severity, its fix and the run that covers it. Figures named here come from the schematic, in ``signoff sim`` runs at the corner stated, in the CI sign-off run that README.md names, or, where stated, in scratch decks of one cell or of the whole filter that are not committed. Runs marked as later do not exist yet and are listed in ``signoff/pending``.
+The plan was reviewed before design work against the specification, and the faults found were fixed in the plan before the first transistor cut. A second reading of the plan added two cases. The table keeps every failing case with its severity, its fix and the run that covers it. Figures named here come from the CI sign-off run that README.md names, with the drawn core extracted in every integrator and the other blocks on their schematic, unless a row names another run: ``signoff sim`` runs at the corner stated, or scratch decks of one cell or of the whole filter that are not committed. Runs marked as later do not exist yet and are listed in ``signoff/pending``.
 
 Findings
 --------
@@ -18,22 +18,22 @@ Findings
    * - 1
      - Capacitors sized for twice the Gm that the bias gives, because one output's current is gm1 vid/(2D) and not gm1/(1 + gm1 Rs).
      - serious
-     - Gm is defined as gm1/(2D) throughout, and ``ip/cap_arrays.py`` solves the arrays for the design Gm.
+     - Gm is defined as gm1/(2D) throughout, and ``ip/cap_arrays.py`` solves the arrays for the design Gm of 0.85 mS.
      - gain bench prints ``gm_ms`` at the code of the whole filter's cutoff search; cutoff row at every corner.
    * - 2
      - The integrator loops do not suppress distortion at 5 MHz, so the filter's HD3 is close to the cell's.
      - serious
-     - The cell is held near -47 dBc at 75 mV peak (-47.9 dBc at tt_1v20_27, code 12).
+     - The cell is held near -47 dBc at 75 mV peak (-46.9 to -50.1 dBc over the four corners in the CI run that README.md names, which misses the plan's -47 dBc at tt_1v20_27 by 0.1 dB and stands in ``signoff/pending``). The filter's THD is -47.4 to -50.4 dBc there.
      - gain bench prints ``hd3_dbc``; thd row at every corner.
    * - 3
      - A 1 pF core unit cannot serve B3 node 1, whose total is about 1.1 pF per side.
      - serious
-     - The core unit is 0.3 pF per side and every array is its node's total less the parasitic that the admittance bench measures (0.52 pF own output, 0.24 pF per integrator input at tt_1v20_27, in ``ip/node_admittance.toml``).
+     - The core unit is 0.3 pF per side and every array is its node's total less the parasitic that the admittance bench measures on the extracted core (0.82 pF own output with the unit and the sense bypasses, 0.13 pF per integrator input at tt_1v20_27, in ``ip/node_admittance.toml``). B3 node 1 keeps a 0.33 pF array per side.
      - group_delay and cutoff rows at every corner.
    * - 4
      - Excess phase in each integrator was left out of the group-delay budget.
      - serious
-     - The arrays are predistorted for the loaded gain and for an excess delay taken from the Gm phase that the admittance bench measures (4.8 degrees of lag at 116 MHz, 115 ps). This lag is more than the 2.2 degrees that the plan allows, and the predistortion takes it up (0.70 % deviation at tt_1v20_27).
+     - The arrays are predistorted for the loaded gain and for an excess delay taken from the Gm phase that the admittance bench measures on the extracted core (3.1 degrees of lag at 116 MHz, 74 ps). The lag is 2.4 to 3.5 degrees over the corners, more than the 2.2 degrees that the plan allows (pending as a design target), and the predistortion takes it up: the deviation is 0.47 to 1.77 %.
      - gain bench prints ``gm_phase_deg``; group_delay row.
    * - 5
      - A model without excess phase or node parasitic cannot agree within 2 %.
@@ -43,23 +43,23 @@ Findings
    * - 6
      - The common-mode loop of B3 node 1 had about 3 degrees of margin with a mirror-driven full load.
      - serious
-     - Split loads (80 % on vbp, 20 % on cmg), cmg driven directly from a diode-loaded amplifier, and bypassed sense resistors. The smallest margin is 70.4 degrees at tt_1v20_27.
-     - cmfb bench, all seven positions at codes 0 and 31, every corner.
+     - Split loads (80 % of the load current on vbp, 20 % on cmg), cmg driven directly from a diode-loaded amplifier, and bypassed sense resistors. The smallest margin is 72.8 degrees at ff_1v26_85 and 71.4 degrees over the crossings.
+     - cmfb bench, all seven positions at codes 0 and 31, every corner and crossing.
    * - 7
      - The common-mode loop cannot be broken in place.
      - serious
      - The integrator brings out cmo and cmg, joined by a wire in ``first_order`` and ``biquad``, and the cmfb bench puts its Tian probe there. The bench rebuilds the sections from integrators to do so.
-     - cmfb bench on the schematic; on the extracted core later.
+     - cmfb bench on the extracted core.
    * - 8
      - vcmref had no defined value and no pin.
      - serious
-     - vcmref comes from a pair replica on an rppd resistor fed from a fixed copy of the reference, so the tail drains sit near 0.2 V by design. It leaves the IP as vcm, and the bench sources follow it.
+     - vcmref comes from a pair replica on an rppd resistor fed from a fixed copy of the reference, so the tail drains sit near 0.16 V by design. It leaves the IP as vcm, and the bench sources follow it.
      - function and startup benches print vcm and all 28 tail drains.
    * - 9
      - The top codes cannot lower Rs enough at ss, 1.14 V and 85 C.
      - serious
-     - Triode devices with a 0.2 V long-channel threshold (L 0.5 um), vsdc from a triode replica that rises with the code.
-     - crossing run at ss, 1.14 V, 85 C, code 31, later (pending).
+     - See finding 16. The threshold of the L 0.5 um triode devices at their 0.16 V source is about 0.35 V at tt_1v20_27, not the 0.2 V of a long channel that the first cut assumed.
+     - cutoff row at ss_1v14_85 and the cutoff crossings.
    * - 10
      - The planted array fault could not move the model row if the model read capacitors from the netlist.
      - serious
@@ -68,8 +68,8 @@ Findings
    * - 11
      - The tuning step was too coarse at low codes.
      - minor
-     - The DAC gives 24 units of base plus 31 units, so code 31 is 55/24 of code 0.
-     - cutoff row at every corner (best codes 12, 10 and 14 at tt, ss and ff in the CI sign-off run).
+     - The DAC gives 24 units of base plus 31 units, so code 31 is 55/24 of code 0. The vsdc line follows the code as well, so one step moves the cutoff by about 3.7 % at the bottom codes and 1.4 % at the top.
+     - cutoff row at every corner and crossing (49.33 to 50.63 MHz).
    * - 12
      - A feedback amplifier in the bias would need its own stability and start-up rows.
      - minor
@@ -78,43 +78,68 @@ Findings
    * - 13
      - A fixed cmfb amplifier bias gives a large common-mode error at the end codes, because the cmg share of the load current follows the code.
      - serious
-     - The cmfb tail line is a copy of the DAC current. At first the error still reached 35 mV at ff_1v26_85 code 0 and 45 mV at code 31, because the tails lost current at a low drain voltage. The tail line now works at the tail drain voltage (a pair replica on vcmref above the replica tail), and the reference stacks run from a fixed copy of the reference. The worst end-code error is 18.6 mV (ss_1v14_m40, code 31).
+     - The cmfb tail line is a copy of the DAC current, the tail line works at the tail drain voltage (a pair replica on vcmref above the replica tail), and the reference stacks run from a fixed copy of the reference. The worst end-code error is 5.9 mV (ff_1v26_85, code 31).
      - project rows startup_code0 and startup_code31 at every corner.
    * - 14
-     - No configuration of kind analog holds the drawn core to DRC and LVS.
+     - No configuration of kind analog held the drawn core to DRC and LVS.
      - serious
-     - The core is not drawn yet. The analog configuration with DRC, LVS, extraction, LU.b, spacing and the layout fault comes with it.
-     - later (pending: drawn_core, analog_configuration).
+     - signoff/integrator.toml signs off the drawn integrator alone: the kit's DRC, LVS, the extracted netlist and the core_gain row at the four corners, and the substrate-tie fault.
+     - signoff/integrator.toml in CI (SIGNOFF PASS).
    * - 15
      - The output-signal control of the degeneration barely acts. With the divider's output end on the sense node cms, THD at 300 mVppd was -33.77 against -34.63 dBc at tt_1v20_27, and the divider's pole sat near 2 MHz.
      - serious
-     - The control cancels between the two parallel triode devices, and the cms comparison ran at another operating point. The divider is now flat to 50 MHz and puts a tenth of the output on the gates, for the larger gate-source voltage that the reference asks for. The stretch row stays unmet (see the section below).
+     - The control cancels between the two parallel triode devices, and the cms comparison ran at another operating point. The divider is now flat to 50 MHz with a 10 fF compensation capacitor and puts a tenth of the output on the gates, for the larger gate-source voltage that the reference asks for. The comparison with the gates tied shows no effect at any corner, and the stretch row stays unmet after three recorded attempts (see the section below).
      - ``make degeneration`` at every corner; thd_full_scale (stretch, pending).
+   * - 16
+     - The cutoff cannot be reached at slow process, 1.14 V and 85 C: 45.3 MHz at code 31, loaded gain 25.9 dB.
+     - serious
+     - Wider triode devices (5.2 um) under the 1/10 dividers, a vsdc replica whose current copies the tail line through a low-saturation pmos line, and current bleeds for the gain (finding 17, ``doc/failures.md``). The best codes span 5 to 25 over every corner and crossing, leaving five codes at the bottom and six at the top, and the loaded gain is at least 28.0 dB. The passives were also run against the transistors outside CI (slow MOS with bcs passives and fast MOS with wcs passives, each at -40 C and 1.26 V and at 85 C and 1.14 V, the cutoff bench's deck with its model sections exchanged, extracted core, commit aee827a): codes 4 to 24 and 49.38 to 50.55 MHz.
+     - every locked row at ss_1v14_85; cutoff_crossings and gm_gain_crossings.
+   * - 17
+     - The vsdc and vcas stacks run out of headroom at 1.14 V, so vsdc stops following the code where Rs must fall.
+     - serious
+     - vsdc comes from a long diode replica fed through a pmos line at gm/ID 13 (XNV, XPV, XPS), whose mirror keeps 0.27 V against a saturation voltage of 0.21 V at ss_1v14_85 code 25. vcas is a cascode replica at the cascodes' density on an rppd resistor, and the fixed pmos copies run at 1 uA/um for a lower saturation voltage. The function bench prints vsdc, vcas and the drain-source and saturation voltage of every bias stack device.
+     - function bench prints; cutoff at ss_1v14_85 and the crossings.
    * - 18
      - The gain bench picked its code by Gm (7 at ss_1v14_m40, 19 at ff_1v26_85) where the filter's cutoff search picks 10 and 14, so its gain, Gm phase and cell HD3 described another operating point.
      - serious
-     - The gain bench runs the filter's cutoff search on a whole filter in its own deck and measures at that code (12, 10 and 14 at tt, ss_1v14_m40 and ff_1v26_85). The measured section has its own DAC and bias on the same code pins, loaded by seven integrators as in the filter.
-     - gm_gain row at every corner.
-   * - 20
-     - Shared small replicas set the tails and loads, so mismatch moves the output common mode of every integrator.
+     - The gain bench runs the filter's cutoff search on a whole filter in its own deck and measures at that code. The measured section has its own DAC and bias on the same code pins, loaded by seven integrators as in the filter.
+     - gm_gain row and gm_gain_crossings.
+   * - 19
+     - The input pair's drain-source voltage fell to 0.128 V at ff_1v26_85, set by a weak-inversion diode.
      - serious
-     - The offset bench prints the largest integrator output common-mode error at its operating point. Unmet: 42.7 mV in one of 30 samples at tt_1v20_27.
-     - project row cm_error_mismatch, 30 fixed-seed samples at typical (pending).
+     - The cascode line puts a fixed rppd drop of about 0.19 V between the tail drains and the cascode sources. Because each integrator's output common mode is the next one's input common mode, the pair and its cascode share the pair's gate-source voltage, which was 0.33 V at ff_1v26_85. The pair is therefore 150 um instead of 250 um, which raises that voltage, and the bleeds lower the cascode current. The pair keeps 0.18 V or more at ff_1v26_85 (function bench prints).
+     - function bench prints ``pair_*_vds_v`` of every integrator; gain and thd rows at ff_1v26_85.
+   * - 20
+     - Small shared replicas set the tails and loads, so mismatch moves the output common mode of every integrator.
+     - serious
+     - The tail replica is half a tail (80 um, 97 uA) on a pmos copy four times the first one's area, and the cmfb tail replica is two fingers of the amplifier tail. The worst integrator common-mode error over 30 samples is 23.7 mV, against 42.7 mV before.
+     - project row cm_error_mismatch, 30 fixed-seed samples at typical.
    * - 21
      - The node capacitances, gain and delay behind the arrays were typed in from an uncommitted run.
      - serious
-     - The admittance bench measures B3 node 1 in place beside a whole filter at the filter's own code, ``make admittance`` writes ``ip/node_admittance.toml`` and ``make arrays`` solves the arrays from it. A second pass on the regenerated arrays kept code 12 and moved no array by more than 0.02 fF.
-     - cutoff and group_delay rows; with the extracted core later (pending: drawn_core).
+     - The admittance bench measures B3 node 1 in place beside a whole filter at the filter's own code, on the extracted core. ``make admittance`` writes ``ip/node_admittance.toml`` and ``make arrays`` solves the arrays from it. A second pass changes no array by more than 0.5 %; the filter's code sits on the edge between 12 and 13, so passes can alternate between them.
+     - cutoff and group_delay rows on the extracted core.
    * - 22
      - The common-mode loops cross over at 7.5 to 24 MHz, and the node-1 loops opened at cmo have a right-half-plane pole, so a Bode margin alone does not prove stability.
      - moderate
-     - The cmfb bench also steps 1 uA of common-mode current into each integrator's outputs in the closed filter at codes 0 and 31. Every step settles, but B3 node 1 overshoots 35.2 % at tt_1v20_27 against the 20 % of the row.
-     - project row cmfb_step_overshoot at every corner (pending).
+     - The cmfb bench also steps 1 uA of common-mode current into each integrator's outputs in the closed filter at codes 0 and 31. The first overshoot of 38 % came from a lag in the sense network, not from the coupling between integrators (it stayed with ideal tails). Bypasses of 220 fF bring the worst overshoot to 18.2 % at the corners and 18.9 % over the crossings.
+     - project rows cmfb_step_overshoot and cmfb_step_overshoot_crossings.
    * - 23
      - Mismatch adds even harmonics that no corner shows.
      - moderate
-     - The thd bench prints HD2 as well. The worst of 10 samples at tt_1v20_27 is -45.9 dBc (HD2 up to -50.8 dBc).
+     - The thd bench prints HD2 as well. The worst of 10 samples at tt_1v20_27 is -46.46 dBc, with HD2 up to -54.3 dBc.
      - project row thd_mismatch, 10 fixed-seed samples at typical.
+   * - 24
+     - The plan asked for LU.b and wide-metal spacing scripts of the project's own, which would duplicate checks that signoff makes with the kit's decks.
+     - minor
+     - The project writes no DRC rule script. signoff's drc runs the kit's decks, whose LU.b catches the planted fault without substrate ties (35 places in the CI run). The specification's request for two rules measured in an own script is left to the kit's decks for this reason.
+     - drc of signoff/integrator.toml and its substrate_ties_removed fault.
+   * - 25
+     - The passband gain and DC delay differ from the prototype's, and no row limits them.
+     - minor
+     - They are stated in README.md at every corner: -1.00 to -1.41 dB and 10.16 to 10.71 ns against the prototype's 10.1 ns. The datasheet and the model are later work.
+     - cutoff and group_delay benches print them; datasheet and model later (pending: make_targets).
 
 Departures from the plan
 ------------------------

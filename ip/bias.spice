@@ -34,11 +34,11 @@ XNC1 vcmref vcmref sc vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.
 XRC sc vss vss rppd w=0.5u l=24.2u
 
 * cascode line: a cascode replica at the cascodes' density on an rppd resistor of the same
-* kind as the vcmref one, so that vcas sits a fixed 0.19 V of pair drain-source voltage above
+* kind as the vcmref one, so that vcas sits about 0.2 V of pair drain-source voltage above
 * the tail drains at every corner. A weak-inversion diode here let it fall to 0.13 V when hot.
 XPK vcas pref vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XNK1 vcas vcas dk vss sg13_lv_nmos w=5.7u l=0.26u ng=1 ad=1.938p as=1.938p pd=12.08u ps=12.08u
-XRK dk vss vss rppd w=0.5u l=67.7u
+XNK1 vcas vcas dk vss sg13_lv_nmos w=5u l=0.26u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XRK dk vss vss rppd w=0.5u l=70u
 
 * divider bias: a long diode replica of the triode devices fed with a copy of the tail current,
 * so that vsdc rises with the code and follows the threshold and mobility of the triode devices.

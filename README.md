@@ -1,6 +1,6 @@
 # outgmc7
 
-outgmc7 is a 50 MHz seventh-order 0.05 degree equiripple linear-phase gm-C low-pass filter for IHP SG13G2 at 1.2 V. It is the receive filter of the out-of-band management channel of an optical-link transceiver, where flat group delay keeps the eye open. Its transconductor is a cascoded NMOS pair with output-signal-controlled source degeneration: two triode NMOS between the pair's sources take their gates from the outputs through rhigh dividers to a bias line (vsdc).
+outgmc7 is a 50 MHz seventh-order 0.05 degree equiripple linear-phase gm-C low-pass filter for IHP SG13G2 at 1.2 V. It is the receive filter of the out-of-band management channel of an optical-link transceiver, where flat group delay keeps the eye open. Its transconductor is a cascoded NMOS pair with output-signal-controlled source degeneration: two triode NMOS between the pair's sources take their gates from the outputs through rhigh dividers to a bias line (vsdc). Two pmos bleeds supply a quarter of the pair's current at the cascode sources, so that the loads and cascodes that set the output conductance carry less than the pair.
 
 The filter is a first-order section P and three biquads B1, B2 and B3 in cascade. Every pole is one integrator, which sums two gm cells into a pair of grounded cap_cmim arrays. A 5-bit current DAC on a fixed base sets every tail current from a 10 uA reference, and its code trims the cutoff.
 
@@ -20,63 +20,76 @@ The filter is a first-order section P and three biquads B1, B2 and B3 in cascade
 |---|---|---|
 | inp, inn | input | differential input, common mode at vcm |
 | outp, outn | output | differential output, for a 500 fF load per side |
-| vcm | output | common-mode reference (0.61 V at tt_1v20_27, 0.72 V at ss_1v14_m40, 0.50 V at ff_1v26_85); the driver's common mode follows it |
+| vcm | output | common-mode reference (0.60 V at tt_1v20_27, 0.71 V at ss_1v14_m40, 0.63 V at ss_1v14_85, 0.50 V at ff_1v26_85); the driver's common mode follows it |
 | code0 ... code4 | input | tuning code, static 1.2 V CMOS levels, code4 the MSB |
 | iref | input | 10 uA reference current into the pin |
 | vdd, vss | supply | 1.2 V +-5 %, ground |
 
 ## Results
 
-All figures come from the schematic, in the CI sign-off run of commit 62ef2c3 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/outgmc7.toml`, signoff 1.6c). Each bench found its own best code, which was 12, 10 and 14 in the cutoff bench at tt, ss and ff. Offset is the sigma of 30 fixed-seed mismatch samples. Noise is an estimate from `.noise`.
+The figures come from the CI run of commit aee827a (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c). Every integrator of the filter is the drawn core, extracted by `make pex` and simulated in all seven positions. The bias, the DAC and the capacitor arrays are simulated from their schematics, so signoff's own table calls these rows schematic figures. Each bench found its own best code, which was 13, 17, 25 and 12 in the cutoff bench at the four corners. Offset and the mismatch rows use fixed-seed samples at tt_1v20_27. Noise is an estimate from `.noise`.
 
-| row | limit | tt_1v20_27 | ss_1v14_m40 | ff_1v26_85 |
-|---|---|---|---|---|
-| function gain, 150 mVppd at 5 MHz (dB) | -2.5 to 0.5 | -1.33 | -1.55 | -1.62 |
-| -3 dB cutoff (MHz) | 48.5 to 51.5 | 50.34 | 50.53 | 49.61 |
-| group-delay deviation to 50 MHz (%) | at most 4 | 0.70 | 2.00 | 0.76 |
-| THD, 150 mVppd at 5 MHz (dBc) | at most -40 | -48.13 | -45.98 | -45.66 |
-| output noise, 1 kHz to 100 MHz (uVrms) | at most 400 | 268.1 | | |
-| output offset sigma (mV) | at most 12 | 7.02 | | |
-| cmfb phase margin, worst of 7 positions at codes 0 and 31 (deg) | at least 55 | 70.4 | 75.6 | 64.2 |
-| loaded transconductor DC gain (dB) | at least 26 | 29.39 | 29.12 | 27.63 |
-| common-mode error 2 us after a 1 us supply ramp (mV) | at most 30 | 7.33 | 15.94 | 0.39 |
-| the same at code 0 (mV, project row) | at most 30 | 6.45 | 14.74 | 4.22 |
-| the same at code 31 (mV, project row) | at most 30 | 8.61 | 18.57 | 0.39 |
-| supply power (mW) | at most 8 | 6.86 | | |
-| model cutoff agreement (%) | at most 2 | not built | not built | not built |
-| stretch: THD, 300 mVppd at 5 MHz (dBc) | at most -40 | -34.63 | -31.79 | -32.51 |
-| stretch: dynamic range on the model (dB) | at least 50 | not built | | |
+| row | limit | tt_1v20_27 | ss_1v14_m40 | ss_1v14_85 | ff_1v26_85 |
+|---|---|---|---|---|---|
+| function gain, 150 mVppd at 5 MHz (dB) | -2.5 to 0.5 | -1.08 | -1.32 | -1.49 | -1.27 |
+| -3 dB cutoff (MHz) | 48.5 to 51.5 | 50.03 | 50.14 | 50.01 | 50.63 |
+| group-delay deviation to 50 MHz (%) | at most 4 | 0.47 | 1.74 | 1.77 | 0.90 |
+| THD, 150 mVppd at 5 MHz (dBc) | at most -40 | -47.51 | -48.02 | -50.39 | -47.42 |
+| output noise, 1 kHz to 100 MHz (uVrms) | at most 400 | 272.1 | | | |
+| output offset sigma, 30 samples (mV) | at most 12 | 7.24 | | | |
+| cmfb phase margin, worst of 7 positions at codes 0 and 31 (deg) | at least 55 | 76.6 | 79.5 | 78.7 | 72.8 |
+| loaded transconductor DC gain (dB) | at least 26 | 30.60 | 29.83 | 28.00 | 29.23 |
+| common-mode error 2 us after a 1 us supply ramp (mV) | at most 30 | 3.10 | 4.85 | 2.04 | 6.36 |
+| the same at code 0 (mV, project row) | at most 30 | 3.28 | 4.26 | 0.71 | 4.55 |
+| the same at code 31 (mV, project row) | at most 30 | 2.91 | 5.46 | 2.43 | 5.90 |
+| common-mode step overshoot, worst of 7 positions at codes 0 and 31 (%, project row) | at most 20 | 16.0 | 14.2 | 14.6 | 18.2 |
+| common-mode error under mismatch, worst of 30 samples (mV, project row) | at most 30 | 23.7 | | | |
+| THD under mismatch, worst of 10 samples (dBc, project row) | at most -40 | -46.46 | | | |
+| supply power (mW) | at most 8 | 7.17 | | | |
+| model cutoff agreement (%) | at most 2 | not built | not built | not built | not built |
+| stretch: THD, 300 mVppd at 5 MHz (dBc) | at most -40 | -33.96 | -34.42 | -37.23 | -33.92 |
+| stretch: dynamic range on the model (dB) | at least 50 | not built | | | |
 
-The verdict of that run was SIGNOFF OPEN: the model row, the stretch rows, the drawn core and two planted faults stand in `signoff/pending`. The planted fault with swapped cmfb inputs was caught by the startup row (643 mV at ss_1v14_m40 in an earlier `signoff run --only faults`).
+The crossing rows run the cutoff, gain and cmfb benches at every combination of -40 and 85 C with 1.14 and 1.26 V at each corner. Over those 16 runs the cutoff lay between 49.33 and 50.63 MHz, the loaded gain was at least 28.00 dB, the phase margin at least 71.4 degrees and the common-mode step overshoot at most 18.9 %. The best codes spanned 5 (fast, -40 C, 1.26 V) to 25 (slow, 85 C, 1.14 V).
+
+The verdict of that run was SIGNOFF OPEN. Only the model row is open, and it stands in `signoff/pending` with the stretch rows, the model's planted fault and the make targets that are not built. The planted fault with swapped cmfb inputs, drawn into the layout as well as the schematic, was caught by the startup row (639.7 mV at ff_1v26_85). signoff/integrator.toml ended in SIGNOFF PASS in the same run: zero DRC errors, an LVS match, core_gain at least 28.31 dB at every corner (30.60, 29.78, 28.31 and 29.34 dB) and the substrate-tie fault caught by LU.b.
+
+The cell itself, in the gain bench at the filter's code, has Gm of 0.86, 0.95, 0.96 and 0.78 mS, a Gm lag at 116 MHz of 3.09, 2.39, 2.75 and 3.46 degrees, and HD3 at 75 mV peak of -46.89, -47.21, -50.09 and -47.99 dBc at the four corners. The filter's passband gain is -1.00, -1.22, -1.41 and -1.17 dB and its DC delay 10.58, 10.16, 10.22 and 10.71 ns (cutoff and group-delay benches of the same run).
+
+## Drawn core
+
+![integrator core](doc/integrator_layout.png)
+
+The integrator core is drawn by layout/integrator.py from the kit's PCells and is described in doc/layout.md. In the CI run above it covers 10484 um2 (integrator.area_um2), and Magic's extraction gives 1169 fF of wiring capacitance (integrator.wiring_fF). The filter simulates the extraction after layout/merge_fingers.py has merged Magic's single fingers into multi-finger devices, joined the rhigh pieces of each resistor and dropped the floating resistor bodies, which cuts the cost of a filter bench several times over.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, installed on the machine (`signoff help`). It runs every bench of `signoff/outgmc7.toml` at the three corners, with the mismatch samples the rows ask for, and holds each figure to the locked limits in `signoff/outgmc7.limits.toml`. `signoff/integrator.toml` signs off the drawn integrator core alone: the kit's DRC, LVS against its schematic, the extraction and the `core_gain` row on the extracted netlist at the four corners (doc/layout.md). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row, part and planted fault that is not finished.
+The project needs the sign-off command `signoff`, installed on the machine (`signoff help`). It runs every bench of `signoff/outgmc7.toml` at the four corners, with the mismatch samples the rows ask for, and holds each figure to the locked limits in `signoff/outgmc7.limits.toml`. `signoff/integrator.toml` signs off the drawn integrator core alone: the kit's DRC, LVS against its schematic, the extraction and the `core_gain` row on the extracted netlist at the four corners (doc/layout.md). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row, part and planted fault that is not finished.
 
 ## Set-up and use
 
 ngspice 45 with OSDI, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` must be installed. On a fresh machine, these two commands run the main job (the function bench at the typical corner) and pass the tests:
 
 ```
-python3 -m pip install numpy scipy matplotlib pytest && make sim BENCH=function CORNER=tt_1v20_27
+python3 -m pip install numpy scipy matplotlib pytest gdstk && make layout pex && make sim BENCH=function CORNER=tt_1v20_27
 python3 -m pip install numpy scipy pytest && make test
 ```
 
 | target | action |
 |---|---|
 | `make tables L=0.13,0.26,0.5` | gm/ID, intrinsic gain and fT tables of sg13_lv NMOS and PMOS under build/tables |
-| `make admittance` | runs the admittance bench at tt_1v20_27 through `signoff sim` and writes its node figures into ip/node_admittance.toml |
+| `make admittance` | runs the admittance bench on the extracted core at tt_1v20_27 through `signoff sim` and writes its node figures into ip/node_admittance.toml |
 | `make arrays` | regenerates the ip/cap_*.spice arrays with ip/cap_arrays.py from ip/node_admittance.toml |
 | `make sim BENCH=thd CORNER=ss_1v14_m40` | one bench at one corner through `signoff sim` |
 | `make degeneration` | THD at 150 and 300 mVppd at the four corners, for the design and for a copy whose triode gates are tied together (no signal control), as a table |
-| `make test` | the tests of the measurement code and of the netlist rules |
+| `make test` | the tests of the measurement code, the netlist rules and the finger merge |
 | `make signoff` | the whole sign-off |
 | `make layout` | draws the integrator core into build/layout/integrator.gds and redraws doc/integrator_layout.png |
 | `make drc`, `make lvs` | the kit's DRC and the LVS of the drawn core, through `signoff run signoff/integrator.toml --only` |
-| `make pex` | Magic's extraction of the core in build/extracted/integrator.spice, through `signoff extract`, and from it build/extracted/integrator_merged.spice with the fingers merged (layout/merge_fingers.py), which signoff/integrator.toml signs off |
+| `make pex` | Magic's extraction of the core in build/extracted/integrator.spice, through `signoff extract`, and from it build/extracted/integrator_merged.spice (layout/merge_fingers.py), which both configurations simulate and sign off |
 | `make budget model sweeps datasheet` | not built yet; each fails with a message |
 
-CI runs `.ci/run`, which installs the Python packages, checks that ngspice, `signoff` and the kit are present, runs `make test`, draws and extracts the core (`make layout pex`), runs the whole sign-off and prints `signoff/pending` and the run time of each bench.
+CI runs `.ci/run`, which installs the Python packages, checks that ngspice, `signoff` and the kit are present, runs `make test`, draws and extracts the core (`make layout pex`), signs off signoff/integrator.toml and signoff/outgmc7.toml whole, prints `signoff/pending` and the run time of each bench, and fails on a verdict of FAIL or ERROR from either. The run above took 15 min 44 s on 8 cores.
 
 ## Layout of the repository
 
@@ -87,10 +100,10 @@ CI runs `.ci/run`, which installs the Python packages, checks that ngspice, `sig
 | benches/ | the ngspice decks of the sign-off rows; include/ holds the filter fixture, the code search and a bias copy for a section measured beside the filter; degeneration.py is the comparison without the signal control |
 | meas/ | the raw-file reader, THD from an FFT and group delay from AC phase |
 | tables/ | the gm/ID table generator |
-| tests/ | tests of meas/, of the capacitor design, of the netlist rules and of the degeneration control cases; cases/ holds their inputs |
+| tests/ | tests of meas/, of the capacitor design, of the netlist rules, of the degeneration control cases and of the finger merge; cases/ holds their inputs, faults/ the planted faults |
 | signoff/ | the configurations of the filter and of the drawn core, the locked limits and the pending list |
 | doc/ | the design review, the design failures and the drawn core |
 
 ## Netlist conventions
 
-Every MOS carries ad, as, pd and ps. The filter blocks use the kit's own layout formula (0.34 um end and 0.38 um shared diffusion per finger), and tune_dac states its own rule at the top of its file. Every wired net carries an estimated wire capacitance of 0.1 fF per um of route, as a plain capacitor named `Cw_<net>`, which is the only plain element in ip/. The arrays' bottom plates sit on vss, and the bottom plates of the sense bypass and divider compensation capacitors carry 2 % of their value as an estimate.
+Every MOS carries ad, as, pd and ps. The filter blocks use the kit's own layout formula (0.34 um end and 0.38 um shared diffusion per finger), and tune_dac states its own rule at the top of its file. Outside the drawn core, every wired net carries an estimated wire capacitance of 0.1 fF per um of route, as a plain capacitor named `Cw_<net>`, which is the only plain element in ip/. The drawn core (integrator, gm_cell and cmfb_amp) carries none, since its extraction supplies the real ones. The arrays' bottom plates sit on vss.

@@ -68,7 +68,7 @@ The first vsdc replica was fed from the vbp line, whose devices run at gm/ID 6 f
 
 ## Loaded gain under 26 dB at ss_1v14_85 with more current
 
-With the tuning span closed at ss_1v14_85, the B3 node-1 integrator at code 27 had a loaded gain of 25.9 dB and 98 uS per side at its output, 42 uS of it from the vbp loads and 18 uS from the cmg loads, which sit close to their saturation voltage at 1.14 V and 85 C (scratch node-admittance deck). Longer loads (L 1.5 um) gave only 26.7 dB. Following "Enhancing DC Gain of Op-Amp with Complementary Input" (section 2), two pmos bleeds on vbp now supply a quarter of each pair's current at its cascode source, so the loads and cascodes that set the output conductance carry less than the pair that sets gm. A first bleed of 40 % left the cascodes about 114 uA at tt_1v20_27 against the 128 uA peak of each side's signal current at 300 mVppd, and THD at 300 mVppd fell to -30.4 dBc there; with a quarter it is -34.1 dBc (`signoff sim ... thd_full --samples 0`, schematic). The gain bench gives 28.0 dB at ss_1v14_85 (code 25) and at least 28.0 dB at every crossing (`signoff sim ... gain`, schematic, commit of this entry).
+With the tuning span closed at ss_1v14_85, the B3 node-1 integrator at code 27 had a loaded gain of 25.9 dB and 98 uS per side at its output, 42 uS of it from the vbp loads and 18 uS from the cmg loads, which sit close to their saturation voltage at 1.14 V and 85 C (scratch node-admittance deck). Longer loads (L 1.5 um) gave only 26.7 dB. Following "Enhancing DC Gain of Op-Amp with Complementary Input" (section 2), two pmos bleeds on vbp now supply a quarter of each pair's current at its cascode source, so the loads and cascodes that set the output conductance carry less than the pair that sets gm. A first bleed of 40 % left the cascodes about 114 uA at tt_1v20_27 against the 128 uA peak of each side's signal current at 300 mVppd, and THD at 300 mVppd fell to -30.4 dBc there; with a quarter it is -34.1 dBc (`signoff sim ... thd_full --samples 0`, schematic). The gain bench gives 28.0 dB at ss_1v14_85 (code 25) and at least 28.0 dB at every crossing (`signoff sim ... gain`, schematic, commit f60297e).
 
 ## Cascode in triode at ff_1v26_85
 
@@ -89,3 +89,7 @@ The first common-mode step bench gave 38.8 % overshoot at B3 node 1, code 31, tt
 ## Extracted filter benches twenty times slower than the schematic
 
 With Magic's extraction in every integrator, the cutoff bench took 5 min 21 s at tt_1v20_27 against 7 s on the schematic, with dynamic gmin stepping at each of its operating points. Magic writes every gate finger as a device of its own (512 in one integrator) and leaves the body of every rhigh piece as a floating node held by a 1e15 ohm resistor. layout/merge_fingers.py merges the fingers (30 devices) and drops the 58 floating bodies with the 295 fF that touch them, which the kit's rhigh model already carries. The same bench then took 13 s and gave the same cutoff within 0.01 MHz (scratch copy of the first drawn core).
+
+## Pair drain-source voltage 0.17 V at ff_1v26_85 with the quarter bleed
+
+With the bleed cut to a quarter, the cascodes carried more current than the cascode replica's 1.75 uA/um, so their gate-source voltage rose above the replica's and the pair's drain-source voltage fell to 0.173 V at ff_1v26_85 (function bench prints in the CI run of commit aee827a, extracted core), under the 0.18 V that finding 19 asks for when hot. The replica is now 5 um (2 uA/um, the cascodes' density) and its rppd resistor 70 um, which gives 0.190 V at ff_1v26_85 and 0.209 V at tt_1v20_27 (`signoff sim ... function`, extracted core). The cascode keeps about 0.16 V there, and the loaded gain at ff_1v26_85 went from 29.2 to 28.9 dB.
