@@ -145,13 +145,19 @@ Departures from the plan
 ------------------------
 
 Cascodes in the gm cell
-   The short pair (L 0.13 um) has an intrinsic gain near 14, and without cascodes the loaded gain was 26.4 dB. Cascodes of L 0.26 um were added, with their gate line ``vcas`` as a new port of ``gm_cell``, ``integrator`` and ``bias``. They cost about 2.5 degrees of Gm lag at 116 MHz, which the arrays take up.
+   The short pair (L 0.13 um) has an intrinsic gain near 14, and without cascodes the loaded gain was 26.4 dB. Cascodes of L 0.26 um were added, with their gate line ``vcas`` as a new port of ``gm_cell``, ``integrator`` and ``bias``.
+
+Current bleeds
+   Two pmos devices on vbp supply a quarter of each pair's current at the cascode sources, after "Enhancing DC Gain of Op-Amp with Complementary Input" (section 2). The loads and cascodes that set the output conductance then carry less than the pair that sets gm, which lifted the loaded gain at ss_1v14_85 from 25.9 to 28.0 dB. ``gm_cell`` gains the ports vbp and vdd. More bleed would starve the cascodes at 300 mVppd (``doc/failures.md``).
+
+Input pair of 150 um
+   The plan's pair at gm/ID 24 left too little gate-source voltage at ff_1v26_85 for the pair and its cascode (finding 19). The 150 um pair runs at gm/ID 22, which costs about 0.4 in the degeneration factor and 1 to 2 dB of THD against the first cut.
 
 Design Gm of 0.85 mS
-   The noise bench gave 248 uVrms at 0.95 mS, well under the row, so the arrays were redesigned for 0.85 mS as the plan allows. This moved the typical best code from 20 to 12 and the typical power from 7.7 mW to 6.9 mW (startup and power benches, ``signoff sim`` at tt_1v20_27, before and after).
+   The noise bench gave 248 uVrms at 0.95 mS in the first cut, well under the row, so the arrays were designed for 0.85 mS as the plan allows. Noise is 272.1 uVrms in the CI run.
 
 Best codes
-   The typical best code is 12, not 13. Hot corners need the most current, and ff_1v26_85 lands on code 14, which leaves codes above it for the hot and slow crossing.
+   The best codes are 13, 17, 25 and 12 at tt_1v20_27, ss_1v14_m40, ss_1v14_85 and ff_1v26_85, and 5 to 25 over the crossings.
 
 Bias ports
    The DAC output sinks the load-line current straight from the vbp diode, so the bias has no separate ``idac`` port. It takes ``iref`` for a fixed line that feeds the vcmref and vcas stacks.
@@ -162,16 +168,25 @@ Arrays beside the sections
 Divider resistance
    Each divider is 2.2 Mohm (0.22 Mohm from vsdc over 2 Mohm from the output), so that the fourteen dividers draw about 1.7 uA from the vsdc replica instead of 11 uA. The first cut used 1 Mohm over 2 Mohm, which gave a third of the output and a lower gate voltage.
 
+Sense bypasses of 220 fF
+   The plan called for small bypasses. At 30 fF, and at 150 fF once the core was drawn, the sense network lagged enough for a common-mode current step to overshoot by more than 20 % (finding 22), so the bypasses are 12 um cap_cmim. They add their capacitance to each output node, which the arrays absorb.
+
+Simulated extraction
+   The filter and the core's own configuration simulate Magic's extraction after ``layout/merge_fingers.py`` has merged its single fingers, joined the pieces of each rhigh resistor and dropped the floating resistor bodies (``doc/layout.md``). signoff matches that netlist against the schematic. It keeps 1165 of Magic's 1169 fF of wiring capacitance (the floating bodies' capacitance aside, which the kit's rhigh model already carries).
+
+Control case without the signal control
+   The control case ties the two gate nodes of each integrator together, in place of moving the divider's output end to cms, because the cms case moves the operating point (finding 15).
+
 Output-signal-controlled degeneration
 -------------------------------------
 
-The two triode devices of each cell sit in parallel between the pair's sources, with their gates on sdcp and sdcn. Each gate node hangs on a divider of 0.22 Mohm to vsdc and 2 Mohm to its output, with a 2.4 um cap_cmim (about 10 fF) across the output leg. The gate node carries about 90 fF (rhigh ends, two triode gates and wire), so the capacitor holds the division at 0.100 from DC to 50 MHz (0.0994 and -0.02 degrees at 50 MHz in a scratch AC deck at tt_1v20_27, code 12), where the bare divider has its pole near 9 MHz.
+The two triode devices of each cell sit in parallel between the pair's sources, with their gates on sdcp and sdcn. Each gate node hangs on a divider of 0.22 Mohm to vsdc and 2 Mohm to its output, with a 2.4 um cap_cmim (about 10 fF) across the output leg. The gate node carries about 90 fF (rhigh ends, two triode gates and wire), so the capacitor holds the division at 0.100 from DC to 50 MHz (0.0994 and -0.02 degrees at 50 MHz in a scratch AC deck at tt_1v20_27, code 12, on the netlists of commit 086a0a2 with 3.55 um triode devices; the 5.2 um devices of the corner work add a few fF to each gate node), where the bare divider has its pole near 9 MHz.
 
 How the control enters
    In the charge-sheet model the channel current of each device is K (Vg - VT - (Vsp + Vsn)/2)(Vsp - Vsn), and the body effect only scales the gate term. The summed current of the two parallel devices therefore depends on the sum of their gate voltages, and the differential output signal cancels. Only the curvature of the conductance against gate voltage survives, which is convex near threshold and slightly concave under mobility reduction, and in this design it is negligible. Section 2 of "A wide-input-range OTA with output-signal-controlled source degeneration, and its application to a linear-phase low-pass filter" credits the wider range to the larger gate-source voltage that the output bias gives the triode devices (equation 3 and figure 5), and uses the two-resistor divider of figure 7 to set that bias apart from the output bias. That part holds in SG13G2, but it is worth only a fraction of a decibel here. An integrator's output does not lag its cells' inputs by 90 degrees inside the filter: at 5 MHz every node is within 7 degrees of the node before it (scratch AC deck, tt_1v20_27, code 12), so the control is in phase with the input, as in the reference's resistively loaded test.
 
 Tests of the hypotheses
-   One gm cell with its outputs held and ideal gate sources, biased as at tt_1v20_27 code 12 (Gm 0.857 mS), was driven with 150 mV peak differential, the cell's share of a 300 mVppd filter input. The figures are HD3 of the output current from scratch decks.
+   One gm cell of the first cut with its outputs held and ideal gate sources, biased as at tt_1v20_27 code 12 (Gm 0.857 mS), was driven with 150 mV peak differential, the cell's share of a 300 mVppd filter input. The figures are HD3 of the output current from scratch decks.
 
    .. list-table::
       :header-rows: 1
@@ -207,7 +222,7 @@ Tests of the hypotheses
    The series connection does not cancel the control, and the sign matters: the device at the source of the pair device on inp wants its gate from outp in the cell fed by the previous node, and from outn in the cell fed by the inverted output. The better sign only linearizes the channel term, which is not what limits the cell. The pair does: at 300 mVppd each side's current swings by 128 uA on a 190 uA tail. With an ideal 590 ohm resistor in place of the triode devices the whole filter gives -35.67 dBc at 300 mVppd and -49.39 dBc at 150 mVppd at tt_1v20_27 code 12 (scratch transient deck), so no linear degeneration reaches -40 dBc at this tail current. Only a degeneration whose conductance rises with the signal can. The triode device gives that near threshold, where the whole output on the gates improves the cell by 5.5 dB, but the rule of at least 0.15 V of overdrive at ss_1v14_m40 excludes that region. The source common mode rises with the square of the signal and offers the other way, through gates that follow it with a gain near 3, which needs an amplifier and is outside the circuit that the specification describes.
 
 Operating point
-   The output share of a tenth raises the gate voltage by 39 mV at tt_1v20_27 and 21 mV at ss_1v14_m40 against the first cut. The triode devices are 3.55 um by 0.5 um to hold Gm at the same codes. The vsdc replica's resistor is 30 um, which keeps vsdc at or below vdd - 0.15 V at code 31 on the slow corners (the first cut reached 0.998 V and 1.002 V there). Overdrive is the gate-source voltage less the threshold extrapolated from the device's conductance at the source voltage (scratch operating-point and DC decks).
+   The output share of a tenth puts each gate near vsdc, so the triode devices get the larger gate-source voltage that the reference asks for while vsdc stays at or below vdd - 0.15 V. The figures are from a scratch operating-point deck of the whole filter on the schematic of commit 47e04c7, B3 node 1, with the overdrive as PSP's vgt (gate-source voltage less its threshold at the device's own bias).
 
    .. list-table::
       :header-rows: 1
@@ -220,46 +235,52 @@ Operating point
         - gate (V)
         - overdrive (V)
       * - tt_1v20_27
-        - 12
-        - 0.874
+        - 13
+        - 0.733
         - 1.050
-        - 0.847
-        - 0.31
-      * - ss_1v14_m40
-        - 10
-        - 0.880
-        - 0.990
-        - 0.863
-        - 0.21
+        - 0.720
+        - 0.26
       * - ss_1v14_m40
         - 0
-        - 0.785
+        - 0.669
         - 0.990
-        - 0.777
-        - 0.12
+        - 0.672
+        - 0.10
+      * - ss_1v14_m40
+        - 17
+        - 0.753
+        - 0.990
+        - 0.748
+        - 0.20
       * - ss_1v14_m40
         - 31
-        - 0.981
+        - 0.810
         - 0.990
-        - 0.953
-        - 0.32
+        - 0.800
+        - 0.26
+      * - ss_1v14_85
+        - 25
+        - 0.861
+        - 0.990
+        - 0.838
+        - 0.37
       * - ss_1v14_85
         - 31
-        - 0.987
+        - 0.890
         - 0.990
-        - 0.951
-        - 0.42
+        - 0.864
+        - 0.40
       * - ff_1v26_85
-        - 14
-        - 0.843
+        - 12
+        - 0.701
         - 1.110
-        - 0.809
-        - 0.39
+        - 0.682
+        - 0.31
 
-   Code 0 at ss_1v14_m40 stays under 0.15 V of overdrive (0.11 V in the first cut), and the benches pick codes 8 to 10 there.
+   At the code that its cutoff needs, every corner keeps 0.2 V of overdrive or more. Code 0 at ss_1v14_m40 would have only 0.10 V, but no corner or crossing picks it (the lowest code picked is 5, at fast process and -40 C).
 
 Comparison with the control removed
-   ``make degeneration`` runs the thd and thd_full benches at the four corners on a copy of the design and on a control copy whose gate nodes sdcp and sdcn are tied together. The tied gates see only the output common mode, every element stays in place, and the operating point is exactly the design's. The figures below come from the schematic, in the run of commit 086a0a2, and each run picked its own code.
+   ``make degeneration`` runs the thd and thd_full benches at the four corners on a copy of the design and on a control copy whose gate nodes sdcp and sdcn are tied together. The tied gates see only the output common mode, every element stays in place, and the operating point is exactly the design's. Both copies simulate the schematic, because the control case exists only there. The figures below come from ``make degeneration`` on commit 47e04c7, and each run picked its own code.
 
    .. list-table::
       :header-rows: 1
@@ -273,53 +294,53 @@ Comparison with the control removed
         - code
       * - tt_1v20_27
         - 150 mVppd
-        - -48.15
+        - -47.66
         - 12
-        - -48.15
+        - -47.66
         - 12
       * - tt_1v20_27
         - 300 mVppd
-        - -34.63
+        - -34.07
         - 12
-        - -34.63
+        - -34.07
         - 12
       * - ss_1v14_m40
         - 150 mVppd
-        - -46.28
-        - 10
-        - -46.28
-        - 10
+        - -48.14
+        - 16
+        - -48.13
+        - 16
       * - ss_1v14_m40
         - 300 mVppd
-        - -32.16
-        - 10
-        - -32.15
-        - 10
+        - -34.54
+        - 16
+        - -34.54
+        - 16
       * - ss_1v14_85
         - 150 mVppd
-        - -53.38
-        - 31
-        - -53.37
-        - 31
+        - -50.78
+        - 24
+        - -50.77
+        - 24
       * - ss_1v14_85
         - 300 mVppd
-        - -40.28
-        - 31
-        - -40.28
-        - 31
+        - -37.57
+        - 24
+        - -37.57
+        - 24
       * - ff_1v26_85
         - 150 mVppd
-        - -45.64
-        - 14
-        - -45.64
-        - 14
+        - -47.29
+        - 11
+        - -47.29
+        - 11
       * - ff_1v26_85
         - 300 mVppd
-        - -32.47
-        - 14
-        - -32.47
-        - 14
+        - -33.60
+        - 11
+        - -33.59
+        - 11
 
-   The signal control adds nothing at any corner, as the analysis predicts. The first cut behaved the same way (within 0.01 dB at every corner and amplitude, benches/degeneration.py on commit 1be6f76). The 0.86 dB of the earlier comparison came from its control case: with the divider's output end on cms, the divider current runs through the sense resistors and lowers the outputs by about 21 mV, so the best code fell by two steps. That case is kept as ``--control cms``. ss_1v14_85 still misses its cutoff at code 31, so its figures are not at the cutoff the row asks for.
+   The signal control adds nothing at any corner, as the analysis predicts, and the first cut behaved the same way (within 0.01 dB at every corner and amplitude, ``benches/degeneration.py`` on commit 1be6f76). The 0.86 dB of the earlier comparison came from its control case: with the divider's output end on cms, the divider current runs through the sense resistors and lowers the outputs by about 21 mV, so the best code fell by two steps. That case is kept as ``--control cms``.
 
-   The stretch row thd_full_scale is unmet after three recorded attempts (``doc/failures.md``). It stays in ``signoff/pending`` with the figures above.
+   The stretch row thd_full_scale is unmet after three recorded attempts (``doc/failures.md``) and stands in ``signoff/pending``. The later corner work moved it from -34.63, -32.16 and -32.47 dBc (attempt 2, at tt_1v20_27, ss_1v14_m40 and ff_1v26_85) to the figures above. A bleed of 40 % of the pair current had first cost up to 5 dB there, because it left the cascodes less current than the signal's peak.
