@@ -23,7 +23,7 @@ Findings
    * - 2
      - The integrator loops do not suppress distortion at 5 MHz, so the filter's HD3 is close to the cell's.
      - serious
-     - The cell is held near -47 dBc at 75 mV peak (-46.9 to -50.1 dBc over the four corners in the CI run that README.md names, which misses the plan's -47 dBc at tt_1v20_27 by 0.1 dB and stands in ``signoff/pending``). The filter's THD is -47.4 to -50.4 dBc there.
+     - The cell is held near -47 dBc at 75 mV peak (-47.11 to -50.41 dBc over the four corners). The filter's THD is -47.21 to -50.82 dBc.
      - gain bench prints ``hd3_dbc``; thd row at every corner.
    * - 3
      - A 1 pF core unit cannot serve B3 node 1, whose total is about 1.1 pF per side.
@@ -33,7 +33,7 @@ Findings
    * - 4
      - Excess phase in each integrator was left out of the group-delay budget.
      - serious
-     - The arrays are predistorted for the loaded gain and for an excess delay taken from the Gm phase that the admittance bench measures on the extracted core (3.1 degrees of lag at 116 MHz, 74 ps). The lag is 2.4 to 3.5 degrees over the corners, more than the 2.2 degrees that the plan allows (pending as a design target), and the predistortion takes it up: the deviation is 0.47 to 1.77 %.
+     - The arrays are predistorted for the loaded gain and for an excess delay taken from the Gm phase that the admittance bench measures on the extracted core (3.1 degrees of lag at 116 MHz, 74 ps). The lag is 2.4 to 3.5 degrees over the corners, more than the 2.2 degrees that the plan allows (pending as a design target), and the predistortion takes it up: the deviation is 0.46 to 1.75 %.
      - gain bench prints ``gm_phase_deg``; group_delay row.
    * - 5
      - A model without excess phase or node parasitic cannot agree within 2 %.
@@ -43,7 +43,7 @@ Findings
    * - 6
      - The common-mode loop of B3 node 1 had about 3 degrees of margin with a mirror-driven full load.
      - serious
-     - Split loads (80 % of the load current on vbp, 20 % on cmg), cmg driven directly from a diode-loaded amplifier, and bypassed sense resistors. The smallest margin is 72.8 degrees at ff_1v26_85 and 71.4 degrees over the crossings.
+     - Split loads (80 % of the load current on vbp, 20 % on cmg), cmg driven directly from a diode-loaded amplifier, and bypassed sense resistors. The smallest margin is 72.9 degrees at ff_1v26_85 and 71.5 degrees over the crossings.
      - cmfb bench, all seven positions at codes 0 and 31, every corner and crossing.
    * - 7
      - The common-mode loop cannot be broken in place.
@@ -69,7 +69,7 @@ Findings
      - The tuning step was too coarse at low codes.
      - minor
      - The DAC gives 24 units of base plus 31 units, so code 31 is 55/24 of code 0. The vsdc line follows the code as well, so one step moves the cutoff by about 3.7 % at the bottom codes and 1.4 % at the top.
-     - cutoff row at every corner and crossing (49.33 to 50.63 MHz).
+     - cutoff row at every corner and crossing (49.25 to 50.46 MHz).
    * - 12
      - A feedback amplifier in the bias would need its own stability and start-up rows.
      - minor
@@ -78,7 +78,7 @@ Findings
    * - 13
      - A fixed cmfb amplifier bias gives a large common-mode error at the end codes, because the cmg share of the load current follows the code.
      - serious
-     - The cmfb tail line is a copy of the DAC current, the tail line works at the tail drain voltage (a pair replica on vcmref above the replica tail), and the reference stacks run from a fixed copy of the reference. The worst end-code error is 5.9 mV (ff_1v26_85, code 31).
+     - The cmfb tail line is a copy of the DAC current, the tail line works at the tail drain voltage (a pair replica on vcmref above the replica tail), and the reference stacks run from a fixed copy of the reference. The worst end-code error is 6.2 mV (ss_1v14_m40, code 31).
      - project rows startup_code0 and startup_code31 at every corner.
    * - 14
      - No configuration of kind analog held the drawn core to DRC and LVS.
@@ -93,12 +93,12 @@ Findings
    * - 16
      - The cutoff cannot be reached at slow process, 1.14 V and 85 C: 45.3 MHz at code 31, loaded gain 25.9 dB.
      - serious
-     - Wider triode devices (5.2 um) under the 1/10 dividers, a vsdc replica whose current copies the tail line through a low-saturation pmos line, and current bleeds for the gain (finding 17, ``doc/failures.md``). The best codes span 5 to 25 over every corner and crossing, leaving five codes at the bottom and six at the top, and the loaded gain is at least 28.0 dB. The passives were also run against the transistors outside CI (slow MOS with bcs passives and fast MOS with wcs passives, each at -40 C and 1.26 V and at 85 C and 1.14 V, the cutoff bench's deck with its model sections exchanged, extracted core, commit aee827a): codes 4 to 24 and 49.38 to 50.55 MHz.
+     - Wider triode devices (5.2 um) under the 1/10 dividers, a vsdc replica whose current copies the tail line through a low-saturation pmos line, and current bleeds for the gain (finding 17, ``doc/failures.md``). The best codes span 5 to 25 over every corner and crossing, leaving five codes at the bottom and six at the top, and the loaded gain is at least 28.0 dB. The passives were also run against the transistors outside CI (slow MOS with bcs passives and fast MOS with wcs passives, each at -40 C and 1.26 V and at 85 C and 1.14 V, the cutoff bench's deck from ``signoff sim`` with its model sections exchanged, extracted core, commit a1b16d5): codes 4 to 25 and 49.27 to 50.46 MHz.
      - every locked row at ss_1v14_85; cutoff_crossings and gm_gain_crossings.
    * - 17
      - The vsdc and vcas stacks run out of headroom at 1.14 V, so vsdc stops following the code where Rs must fall.
      - serious
-     - vsdc comes from a long diode replica fed through a pmos line at gm/ID 13 (XNV, XPV, XPS), whose mirror keeps 0.27 V against a saturation voltage of 0.21 V at ss_1v14_85 code 25. vcas is a cascode replica at the cascodes' density on an rppd resistor, and the fixed pmos copies run at 1 uA/um for a lower saturation voltage. The function bench prints vsdc, vcas and the drain-source and saturation voltage of every bias stack device.
+     - vsdc comes from a long diode replica fed through a pmos line at gm/ID 13 (XNV, XPV, XPS), whose mirror keeps 0.28 V against a saturation voltage of 0.21 V at ss_1v14_85 code 25. vcas is a cascode replica at the cascodes' density on an rppd resistor, and the fixed pmos copies run at 1 uA/um for a lower saturation voltage. The function bench prints vsdc, vcas and the drain-source and saturation voltage of every bias stack device.
      - function bench prints; cutoff at ss_1v14_85 and the crossings.
    * - 18
      - The gain bench picked its code by Gm (7 at ss_1v14_m40, 19 at ff_1v26_85) where the filter's cutoff search picks 10 and 14, so its gain, Gm phase and cell HD3 described another operating point.
@@ -108,12 +108,12 @@ Findings
    * - 19
      - The input pair's drain-source voltage fell to 0.128 V at ff_1v26_85, set by a weak-inversion diode.
      - serious
-     - The cascode line puts a fixed rppd drop of about 0.19 V between the tail drains and the cascode sources. Because each integrator's output common mode is the next one's input common mode, the pair and its cascode share the pair's gate-source voltage, which was 0.33 V at ff_1v26_85. The pair is therefore 150 um instead of 250 um, which raises that voltage, and the bleeds lower the cascode current. The pair keeps 0.18 V or more at ff_1v26_85 (function bench prints).
+     - The cascode line puts a fixed rppd drop of about 0.2 V between the tail drains and the cascode sources. Because each integrator's output common mode is the next one's input common mode, the pair and its cascode share the pair's gate-source voltage, which was 0.33 V at ff_1v26_85. The pair is therefore 150 um instead of 250 um, which raises that voltage, and the bleeds lower the cascode current. With the cascode replica at the cascodes' density the pair keeps at least 0.190 V at ff_1v26_85 and 0.209 to 0.220 V at the other corners (function bench prints).
      - function bench prints ``pair_*_vds_v`` of every integrator; gain and thd rows at ff_1v26_85.
    * - 20
      - Small shared replicas set the tails and loads, so mismatch moves the output common mode of every integrator.
      - serious
-     - The tail replica is half a tail (80 um, 97 uA) on a pmos copy four times the first one's area, and the cmfb tail replica is two fingers of the amplifier tail. The worst integrator common-mode error over 30 samples is 23.7 mV, against 42.7 mV before.
+     - The tail replica is half a tail (80 um, 97 uA) on a pmos copy four times the first one's area, and the cmfb tail replica is two fingers of the amplifier tail. The worst integrator common-mode error over 30 samples is 22.7 mV, against 42.7 mV before.
      - project row cm_error_mismatch, 30 fixed-seed samples at typical.
    * - 21
      - The node capacitances, gain and delay behind the arrays were typed in from an uncommitted run.
@@ -123,12 +123,12 @@ Findings
    * - 22
      - The common-mode loops cross over at 7.5 to 24 MHz, and the node-1 loops opened at cmo have a right-half-plane pole, so a Bode margin alone does not prove stability.
      - moderate
-     - The cmfb bench also steps 1 uA of common-mode current into each integrator's outputs in the closed filter at codes 0 and 31. The first overshoot of 38 % came from a lag in the sense network, not from the coupling between integrators (it stayed with ideal tails). Bypasses of 220 fF bring the worst overshoot to 18.2 % at the corners and 18.9 % over the crossings.
+     - The cmfb bench also steps 1 uA of common-mode current into each integrator's outputs in the closed filter at codes 0 and 31. The first overshoot of 38 % came from a lag in the sense network, not from the coupling between integrators (it stayed with ideal tails). Bypasses of 220 fF bring the worst overshoot to 18.2 % at the corners and 18.8 % over the crossings.
      - project rows cmfb_step_overshoot and cmfb_step_overshoot_crossings.
    * - 23
      - Mismatch adds even harmonics that no corner shows.
      - moderate
-     - The thd bench prints HD2 as well. The worst of 10 samples at tt_1v20_27 is -46.46 dBc, with HD2 up to -54.3 dBc.
+     - The thd bench prints HD2 as well. The worst of 10 samples at tt_1v20_27 is -46.79 dBc, with HD2 up to -54.6 dBc.
      - project row thd_mismatch, 10 fixed-seed samples at typical.
    * - 24
      - The plan asked for LU.b and wide-metal spacing scripts of the project's own, which would duplicate checks that signoff makes with the kit's decks.
@@ -138,7 +138,7 @@ Findings
    * - 25
      - The passband gain and DC delay differ from the prototype's, and no row limits them.
      - minor
-     - They are stated in README.md at every corner: -1.00 to -1.41 dB and 10.16 to 10.71 ns against the prototype's 10.1 ns. The datasheet and the model are later work.
+     - They are stated in README.md at every corner: -1.01 to -1.42 dB and 10.17 to 10.94 ns against the prototype's 10.1 ns. The datasheet and the model are later work.
      - cutoff and group_delay benches print them; datasheet and model later (pending: make_targets).
 
 Departures from the plan
@@ -154,10 +154,10 @@ Input pair of 150 um
    The plan's pair at gm/ID 24 left too little gate-source voltage at ff_1v26_85 for the pair and its cascode (finding 19). The 150 um pair runs at gm/ID 22, which costs about 0.4 in the degeneration factor and 1 to 2 dB of THD against the first cut.
 
 Design Gm of 0.85 mS
-   The noise bench gave 248 uVrms at 0.95 mS in the first cut, well under the row, so the arrays were designed for 0.85 mS as the plan allows. Noise is 272.1 uVrms in the CI run.
+   The noise bench gave 248 uVrms at 0.95 mS in the first cut, well under the row, so the arrays were designed for 0.85 mS as the plan allows. Noise is 272.0 uVrms in the CI run.
 
 Best codes
-   The best codes are 13, 17, 25 and 12 at tt_1v20_27, ss_1v14_m40, ss_1v14_85 and ff_1v26_85, and 5 to 25 over the crossings.
+   The best codes are 13, 17, 25 and 11 at tt_1v20_27, ss_1v14_m40, ss_1v14_85 and ff_1v26_85, and 5 to 25 over the crossings.
 
 Bias ports
    The DAC output sinks the load-line current straight from the vbp diode, so the bias has no separate ``idac`` port. It takes ``iref`` for a fixed line that feeds the vcmref and vcas stacks.

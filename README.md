@@ -27,34 +27,34 @@ The filter is a first-order section P and three biquads B1, B2 and B3 in cascade
 
 ## Results
 
-The figures come from the CI run of commit aee827a (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c). Every integrator of the filter is the drawn core, extracted by `make pex` and simulated in all seven positions. The bias, the DAC and the capacitor arrays are simulated from their schematics, so signoff's own table calls these rows schematic figures. Each bench found its own best code, which was 13, 17, 25 and 12 in the cutoff bench at the four corners. Offset and the mismatch rows use fixed-seed samples at tt_1v20_27. Noise is an estimate from `.noise`.
+The figures come from the CI run of commit a1b16d5 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, 13 min 11 s on 8 cores). Every integrator of the filter is the drawn core, extracted by `make pex` and simulated in all seven positions. The bias, the DAC and the capacitor arrays are simulated from their schematics, so signoff's own table calls these rows schematic figures. Each bench found its own best code, which was 13, 17, 25 and 11 in the cutoff bench at the four corners. Offset and the mismatch rows use fixed-seed samples at tt_1v20_27. Noise is an estimate from `.noise`.
 
 | row | limit | tt_1v20_27 | ss_1v14_m40 | ss_1v14_85 | ff_1v26_85 |
 |---|---|---|---|---|---|
-| function gain, 150 mVppd at 5 MHz (dB) | -2.5 to 0.5 | -1.08 | -1.32 | -1.49 | -1.27 |
-| -3 dB cutoff (MHz) | 48.5 to 51.5 | 50.03 | 50.14 | 50.01 | 50.63 |
-| group-delay deviation to 50 MHz (%) | at most 4 | 0.47 | 1.74 | 1.77 | 0.90 |
-| THD, 150 mVppd at 5 MHz (dBc) | at most -40 | -47.51 | -48.02 | -50.39 | -47.42 |
-| output noise, 1 kHz to 100 MHz (uVrms) | at most 400 | 272.1 | | | |
-| output offset sigma, 30 samples (mV) | at most 12 | 7.24 | | | |
-| cmfb phase margin, worst of 7 positions at codes 0 and 31 (deg) | at least 55 | 76.6 | 79.5 | 78.7 | 72.8 |
-| loaded transconductor DC gain (dB) | at least 26 | 30.60 | 29.83 | 28.00 | 29.23 |
-| common-mode error 2 us after a 1 us supply ramp (mV) | at most 30 | 3.10 | 4.85 | 2.04 | 6.36 |
-| the same at code 0 (mV, project row) | at most 30 | 3.28 | 4.26 | 0.71 | 4.55 |
-| the same at code 31 (mV, project row) | at most 30 | 2.91 | 5.46 | 2.43 | 5.90 |
+| function gain, 150 mVppd at 5 MHz (dB) | -2.5 to 0.5 | -1.09 | -1.34 | -1.50 | -1.33 |
+| -3 dB cutoff (MHz) | 48.5 to 51.5 | 50.08 | 50.07 | 50.14 | 49.47 |
+| group-delay deviation to 50 MHz (%) | at most 4 | 0.46 | 1.74 | 1.75 | 0.87 |
+| THD, 150 mVppd at 5 MHz (dBc) | at most -40 | -47.80 | -48.25 | -50.82 | -47.21 |
+| output noise, 1 kHz to 100 MHz (uVrms) | at most 400 | 272.0 | | | |
+| output offset sigma, 30 samples (mV) | at most 12 | 7.23 | | | |
+| cmfb phase margin, worst of 7 positions at codes 0 and 31 (deg) | at least 55 | 76.6 | 79.6 | 78.8 | 72.9 |
+| loaded transconductor DC gain (dB) | at least 26 | 30.58 | 29.79 | 28.00 | 28.94 |
+| common-mode error 2 us after a 1 us supply ramp (mV) | at most 30 | 2.08 | 5.58 | 3.45 | 5.11 |
+| the same at code 0 (mV, project row) | at most 30 | 2.34 | 4.95 | 1.85 | 3.50 |
+| the same at code 31 (mV, project row) | at most 30 | 1.76 | 6.22 | 3.94 | 4.32 |
 | common-mode step overshoot, worst of 7 positions at codes 0 and 31 (%, project row) | at most 20 | 16.0 | 14.2 | 14.6 | 18.2 |
-| common-mode error under mismatch, worst of 30 samples (mV, project row) | at most 30 | 23.7 | | | |
-| THD under mismatch, worst of 10 samples (dBc, project row) | at most -40 | -46.46 | | | |
-| supply power (mW) | at most 8 | 7.17 | | | |
+| common-mode error under mismatch, worst of 30 samples (mV, project row) | at most 30 | 22.7 | | | |
+| THD under mismatch, worst of 10 samples (dBc, project row) | at most -40 | -46.79 | | | |
+| supply power (mW) | at most 8 | 7.18 | | | |
 | model cutoff agreement (%) | at most 2 | not built | not built | not built | not built |
-| stretch: THD, 300 mVppd at 5 MHz (dBc) | at most -40 | -33.96 | -34.42 | -37.23 | -33.92 |
+| stretch: THD, 300 mVppd at 5 MHz (dBc) | at most -40 | -34.22 | -34.65 | -37.62 | -33.52 |
 | stretch: dynamic range on the model (dB) | at least 50 | not built | | | |
 
-The crossing rows run the cutoff, gain and cmfb benches at every combination of -40 and 85 C with 1.14 and 1.26 V at each corner. Over those 16 runs the cutoff lay between 49.33 and 50.63 MHz, the loaded gain was at least 28.00 dB, the phase margin at least 71.4 degrees and the common-mode step overshoot at most 18.9 %. The best codes spanned 5 (fast, -40 C, 1.26 V) to 25 (slow, 85 C, 1.14 V).
+The crossing rows run the cutoff, gain and cmfb benches at every combination of -40 and 85 C with 1.14 and 1.26 V at each corner. Over those 16 runs the cutoff lay between 49.25 and 50.46 MHz, the loaded gain was at least 28.00 dB, the phase margin at least 71.5 degrees and the common-mode step overshoot at most 18.8 %. The best codes spanned 5 (fast, -40 C, 1.26 V) to 25 (slow, 85 C, 1.14 V).
 
-The verdict of that run was SIGNOFF OPEN. Only the model row is open, and it stands in `signoff/pending` with the stretch rows, the model's planted fault and the make targets that are not built. The planted fault with swapped cmfb inputs, drawn into the layout as well as the schematic, was caught by the startup row (639.7 mV at ff_1v26_85). signoff/integrator.toml ended in SIGNOFF PASS in the same run: zero DRC errors, an LVS match, core_gain at least 28.31 dB at every corner (30.60, 29.78, 28.31 and 29.34 dB) and the substrate-tie fault caught by LU.b.
+The verdict of that run was SIGNOFF OPEN. Only the model row is open, and it stands in `signoff/pending` with the stretch rows, the model's planted fault and the make targets that are not built. The planted fault with swapped cmfb inputs, drawn into the layout as well as the schematic, was caught by the startup row (638.3 mV at ff_1v26_85). signoff/integrator.toml ended in SIGNOFF PASS in the same run: zero DRC errors, an LVS match, core_gain of 30.58, 29.73, 28.30 and 29.11 dB at the four corners, and the substrate-tie fault caught by LU.b in 35 places.
 
-The cell itself, in the gain bench at the filter's code, has Gm of 0.86, 0.95, 0.96 and 0.78 mS, a Gm lag at 116 MHz of 3.09, 2.39, 2.75 and 3.46 degrees, and HD3 at 75 mV peak of -46.89, -47.21, -50.09 and -47.99 dBc at the four corners. The filter's passband gain is -1.00, -1.22, -1.41 and -1.17 dB and its DC delay 10.58, 10.16, 10.22 and 10.71 ns (cutoff and group-delay benches of the same run).
+The cell itself, in the gain bench at the filter's code, has Gm of 0.86, 0.95, 0.96 and 0.76 mS, a Gm lag at 116 MHz of 3.08, 2.38, 2.73 and 3.49 degrees, and HD3 at 75 mV peak of -47.11, -47.42, -50.41 and -48.24 dBc at the four corners. The filter's passband gain is -1.01, -1.24, -1.42 and -1.22 dB and its DC delay 10.57, 10.17, 10.20 and 10.94 ns (cutoff and group-delay benches of the same run).
 
 ## Drawn core
 
@@ -89,7 +89,7 @@ python3 -m pip install numpy scipy pytest && make test
 | `make pex` | Magic's extraction of the core in build/extracted/integrator.spice, through `signoff extract`, and from it build/extracted/integrator_merged.spice (layout/merge_fingers.py), which both configurations simulate and sign off |
 | `make budget model sweeps datasheet` | not built yet; each fails with a message |
 
-CI runs `.ci/run`, which installs the Python packages, checks that ngspice, `signoff` and the kit are present, runs `make test`, draws and extracts the core (`make layout pex`), signs off signoff/integrator.toml and signoff/outgmc7.toml whole, prints `signoff/pending` and the run time of each bench, and fails on a verdict of FAIL or ERROR from either. The run above took 15 min 44 s on 8 cores.
+CI runs `.ci/run`, which installs the Python packages, checks that ngspice, `signoff` and the kit are present, runs `make test`, draws and extracts the core (`make layout pex`), signs off signoff/integrator.toml and signoff/outgmc7.toml whole, prints `signoff/pending` and the run time of each bench, and fails on a verdict of FAIL or ERROR from either. The run above took 13 min 11 s on 8 cores.
 
 ## Layout of the repository
 

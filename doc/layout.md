@@ -18,7 +18,7 @@ The lower level holds the divider array, the two gm cells and the two compensati
 | split loads | the vbp loads in two rows as the tails, the cmg loads beside each other in one piece, in one NWell between ntap1 columns |
 | dividers | 2 and 18 equal rhigh pieces of 37.78 um per side, the sides interleaved ABBA and each side's legs spread along it, two dummies at each end |
 | compensation capacitors | one cap_cmim of 2.4 um per side, top plate on sdcp or sdcn, bottom plate on outp or outn |
-| sense resistors | four pieces per side in ABBA, two dummies at each end, bypass capacitors of 10 um beside them |
+| sense resistors | four pieces per side in ABBA, two dummies at each end, bypass capacitors of 12 um beside them |
 | cmfb amplifier | tail and a common-centroid pair (ABBA fingers on a shared source) between ptap1 columns, diode loads in their NWell above |
 | core capacitors | one cap_cmim of 14.1 um per side, the top plate taken out on TopMetal1 |
 
@@ -40,13 +40,13 @@ Each row of transistors carries its source and drain straps on Metal2 over the a
 
 ## Substrate ties
 
-Three ptap1 columns stand beside the NMOS rows of the two gm cells, and two beside the cmfb amplifier. Every N+ active lies within 20 um of a tie (the kit's LU.b). The planted fault tests/faults/substrate_ties_removed.patch leaves out the gm cells' ptap1 columns. Their rows then lie more than 20 um from the cmfb amplifier's ties, and signoff's drc reports LU.b (37 places in the run below).
+Three ptap1 columns stand beside the NMOS rows of the two gm cells, and two beside the cmfb amplifier. Every N+ active lies within 20 um of a tie (the kit's LU.b). The planted fault tests/faults/substrate_ties_removed.patch leaves out the gm cells' ptap1 columns. Their rows then lie more than 20 um from the cmfb amplifier's ties, and signoff's drc reports LU.b (35 places in the CI run above).
 
 ## Simulation netlist
 
-Magic extracts every gate finger as a device of its own and leaves each rhigh body as a floating node held by a 1e15 ohm resistor. `make pex` therefore runs `signoff extract` for Magic's netlist (build/extracted/integrator.spice) and then `layout/merge_fingers.py`, which merges the parallel fingers and drops the floating bodies with their capacitors into build/extracted/integrator_merged.spice. signoff/integrator.toml names that file as the core's extracted netlist through its `merged` variable. `signoff extract` copies a cell's own extracted netlist in place of Magic's, so `make pex` clears the variable (`-D merged=`) to get Magic's netlist. A layout change needs `make layout pex` before a sign-off, and so does a planted fault that changes the layout and is judged by simulation.
+Magic extracts every gate finger as a device of its own and leaves each rhigh body as a floating node held by a 1e15 ohm resistor. `make pex` therefore runs `signoff extract` for Magic's netlist (build/extracted/integrator.spice) and then `layout/merge_fingers.py`, which merges the parallel fingers, drops the floating bodies with their capacitors, joins the pieces of each rhigh resistor into one and drops the shorted dummies, into build/extracted/integrator_merged.spice. A node that joins two rhigh pieces and nothing else is removed, and each capacitor on it is split in halves between the two ends of its resistor. Both configurations name that file as the core's extracted netlist through their `merged` variable. `signoff extract` copies a cell's own extracted netlist in place of Magic's, so `make pex` clears the variable (`-D merged=`) to get Magic's netlist. A layout change needs `make layout pex` before a sign-off, and so does a planted fault that changes the layout and is judged by simulation.
 
-On the committed layout the merge gives 390 fingers in 34 MOS devices (29 of the schematic and 5 groups of dummies) beside 56 rhigh pieces and 6 cap_cmim. It drops 56 floating bodies with 230.4 fF, which leaves 1150.4 fF of Magic's 1380.8 fF. The kit's PSP cards divide the outer fringe capacitance (cfrw) by ng, so a merged device carries less gate fringe than its fingers simulated one by one. The schematic describes its devices with ng as well, so the merged netlist is the one to compare with it. `signoff sim signoff/integrator.toml core_gain --corner tt_1v20_27`, with `-D merged=` naming each netlist (empty for Magic's) and with klu added to the options for the KLU rows, gave these figures, two runs at a time:
+On the committed layout the merge gives 402 fingers in 34 MOS devices, and 56 rhigh pieces in the 6 resistors of the schematic. It drops 56 floating bodies with 230.4 fF and 13 shorted dummies (5 MOS groups and 8 rhigh pieces), which leaves 1168.8 fF of Magic's 1402.6 fF (`make pex` on commit a1b16d5). The figures in the table below were taken on an earlier layout (commit 77bec31), before the series pieces were joined. Joining them cut the time of one filter transient from 44 s to 28 s against 19 s on the schematic (a scratch deck of the cmfb step at tt_1v20_27). The kit's PSP cards divide the outer fringe capacitance (cfrw) by ng, so a merged device carries less gate fringe than its fingers simulated one by one. The schematic describes its devices with ng as well, so the merged netlist is the one to compare with it. `signoff sim signoff/integrator.toml core_gain --corner tt_1v20_27`, with `-D merged=` naming each netlist (empty for Magic's) and with klu added to the options for the KLU rows, gave these figures, two runs at a time:
 
 | netlist | solver | run time | Gm lag at 116 MHz (degrees) |
 |---|---|---|---|
@@ -65,26 +65,26 @@ The loaded gain (31.21 dB), the code (13) and Gm (0.847 mS) were the same in eve
 
 `signoff/integrator.toml` (kind analog) runs the kit's DRC decks, LVS against the three schematic files, the match of the merged netlist, and the `core_gain` bench on it at the four corners. The bench includes the bias, the DAC and the arrays itself, because they are no cells of that configuration, and probes the integrator's ports only.
 
-The extracted figures come from `signoff run -j 2 signoff/integrator.toml` at commit 77bec31, after `make layout pex`, which ended in SIGNOFF PASS after 3 min 13 s. The schematic figures come from `signoff sim signoff/integrator.toml core_gain --schematic` at each corner.
+The extracted figures come from the CI run of commit a1b16d5 (`.ci/run`, which runs `make layout pex` and then `signoff run signoff/integrator.toml`), which ended in SIGNOFF PASS. The schematic figures come from `signoff sim signoff/integrator.toml core_gain --schematic` at each corner on the same commit; the core's schematic carries no wire loads. The bench picks the code whose Gm lies nearest the design Gm of 0.85 mS, so its codes differ from the filter's; the gain bench of signoff/outgmc7.toml measures at the filter's own code.
 
 | figure | extracted layout | schematic |
 |---|---|---|
-| area (um2) | 10250.4 | |
-| wiring capacitance of the merged netlist (fF) | 1150.4 | |
-| DRC, LVS | no violation; 41 devices and 16 ports match | |
-| loaded DC gain, tt_1v20_27 (dB) | 31.21 | 31.21 |
-| loaded DC gain, ss_1v14_m40 (dB) | 30.90 | 30.90 |
-| loaded DC gain, ss_1v14_85 (dB) | 29.07 | 29.07 |
-| loaded DC gain, ff_1v26_85 (dB) | 29.53 | 29.55 |
-| code, tt / ss_1v14_m40 / ss_1v14_85 / ff_1v26_85 | 13 / 13 / 19 / 16 | 13 / 13 / 19 / 17 |
-| Gm at the chosen code, tt_1v20_27 (mS) | 0.847 | 0.847 |
-| Gm lag at 116 MHz, tt_1v20_27 (degrees) | 3.56 | 3.89 |
-| Gm lag at 116 MHz, ss_1v14_m40 (degrees) | 2.90 | 3.39 |
-| Gm lag at 116 MHz, ss_1v14_85 (degrees) | 3.44 | 3.73 |
-| Gm lag at 116 MHz, ff_1v26_85 (degrees) | 3.69 | 3.96 |
+| area (um2) | 10484 | |
+| wiring capacitance of the merged netlist (fF) | 1168.8 | |
+| DRC, LVS | no violation; match | |
+| loaded DC gain, tt_1v20_27 (dB) | 30.58 | 30.58 |
+| loaded DC gain, ss_1v14_m40 (dB) | 29.73 | 29.74 |
+| loaded DC gain, ss_1v14_85 (dB) | 28.30 | 28.30 |
+| loaded DC gain, ff_1v26_85 (dB) | 29.11 | 29.11 |
+| code, tt / ss_1v14_m40 / ss_1v14_85 / ff_1v26_85 | 13 / 13 / 18 / 16 | 13 / 13 / 18 / 16 |
+| Gm at the chosen code, tt_1v20_27 (mS) | 0.858 | 0.858 |
+| Gm lag at 116 MHz, tt_1v20_27 (degrees) | 3.08 | 3.48 |
+| Gm lag at 116 MHz, ss_1v14_m40 (degrees) | 2.46 | 3.02 |
+| Gm lag at 116 MHz, ss_1v14_85 (degrees) | 2.99 | 3.37 |
+| Gm lag at 116 MHz, ff_1v26_85 (degrees) | 3.21 | 3.61 |
 
-The extraction puts 26 fF between each pair drain and its source, 74 to 78 fF on each pair drain, 88 fF on each source node, 39 to 40 fF on sdcp and sdcn and 112 to 116 fF on each output, of which 8.2 fF lie between outp and outn. It also puts 11.3 fF between each pair drain and the output of its cascode (the adjacent straps of the cascode row). That capacitance carries the drain current past the cascode at high frequency, which is the likely reason why the extracted Gm lags less than the schematic's.
+On the earlier layout of commit 77bec31, the extraction put 26 fF between each pair drain and its source, 74 to 78 fF on each pair drain, 88 fF on each source node, 39 to 40 fF on sdcp and sdcn and 112 to 116 fF on each output, of which 8.2 fF lay between outp and outn. It also put 11.3 fF between each pair drain and the output of its cascode (the adjacent straps of the cascode row). That capacitance carries the drain current past the cascode at high frequency, which is the likely reason why the extracted Gm lags less than the schematic's.
 
 ## The whole filter with the extracted core
 
-signoff/outgmc7.toml still simulates the schematic core. signoff renames a probe of a cell instantiated in the deck itself (v(xi1.xga.sp) in gain.sp), but not one below another subcircuit. So function.sp (its 28 tail probes) and startup.sp (its save list and 28 tail probes) must probe v(xdut.xb3.xi1.xga_sp) in place of v(xdut.xb3.xi1.xga.sp) once the core is extracted there. The planted fault tests/faults/cmfb_inputs_swapped.patch swaps the cmfb amplifier's inputs in the schematic and in the layout script alike. With the extracted core in the filter, its fault entry must rebuild the layout and the merged netlist (`build = "make layout pex"`). The patched layout passes DRC and LVS against the patched schematic.
+signoff/outgmc7.toml lists the integrator with its layout and the same merged netlist, so every filter bench simulates the extracted core at all seven positions, with the bias, the DAC and the arrays on their schematics. signoff renames a probe of a cell instantiated in the deck itself, but not one below another subcircuit, so function.sp and startup.sp probe the core's flat net names (v(xdut.xb3.xi1.xga_sp)). The arrays are solved from the admittance bench on the extracted core (`make admittance arrays`). The planted fault tests/faults/cmfb_inputs_swapped.patch swaps the cmfb amplifier's inputs in the schematic and in the layout script alike, and its fault entry rebuilds the layout and the merged netlist (`build = "make layout pex"`). The patched layout passes DRC and LVS against the patched schematic.
