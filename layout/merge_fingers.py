@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merges the parallel MOS fingers of an extracted netlist and drops its floating resistor bodies.
+"""Reduces an extracted netlist: parallel MOS fingers merged, rhigh pieces joined, floating bodies and dummies dropped.
 
 Magic extracts every gate finger of a kit PCell as a device of its own. Fingers with the same
 model, length, gate and bulk between the same two nets are one device: their widths add, so do
@@ -15,7 +15,8 @@ to gmin stepping, so they are dropped with the capacitors that touch them.
 Each long rhigh resistor is drawn as a row of equal pieces joined by metal. A node that only joins
 two rhigh pieces, and is neither a port nor a terminal of any other device, is removed: the pieces
 of a chain become one rhigh of their summed length, as in the schematic, and each capacitor on a
-removed node is split in halves between the two ends of its chain, so the capacitance is kept.
+removed node is split in halves between the two ends of its chain. The capacitance is kept, but
+for the share of a capacitor between two nodes of one chain that would join a chain end to itself.
 Dummies whose terminals all sit on one net carry no current and are dropped. Every other line
 passes through unchanged.
 """
