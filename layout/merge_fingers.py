@@ -118,6 +118,7 @@ def join_series(text):
         elif tokens and tokens[0][0] in "xX":
             positional = [t for t in tokens[1:] if "=" not in t]
             devices.update(positional[:-1])
+    settings = [dict(t.split("=", 1) for t in tokens[5:]) for tokens in pieces]
     ends = defaultdict(list)
     for index, tokens in enumerate(pieces):
         for node in tokens[1:3]:
@@ -172,12 +173,11 @@ def join_series(text):
                     dummies += len(members)
                     continue
                 first = pieces[members[0]]
-                params = dict(t.split("=", 1) for t in first[5:])
-                widths = {dict(t.split("=", 1) for t in pieces[m][5:])["w"] for m in members}
+                widths = {settings[m]["w"] for m in members}
                 if len(widths) != 1:
                     raise ValueError(f"rhigh chain {first[0]} joins pieces of widths {sorted(widths)}")
-                length = sum(value(dict(t.split("=", 1) for t in pieces[m][5:])["l"]) for m in members)
-                params["l"] = f"{length * 1e6:.6g}u"
+                length = sum(value(settings[m]["l"]) for m in members)
+                params = {**settings[members[0]], "l": f"{length * 1e6:.6g}u"}
                 out.append(" ".join([first[0], *terminals, first[3], "rhigh", *(f"{k}={v}" for k, v in params.items())]))
                 kept += 1
         out.append(line)
