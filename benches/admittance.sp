@@ -11,8 +11,8 @@
 Vsp sp cm dc 0 ac 0.5
 Vsn sn cm dc 0 ac -0.5
 
-* measured section: b3 on its own bias copy, with p, b1 and b2 so that the copy carries
-* seven integrators as in the filter
+* measured section: b3 node 1 on its own bias copy (section_bias.spice), loaded by
+* section_load.spice
 
 * under test: b3 node 1 without its array, open at its b inputs
 Vmp msp cm_m dc 0 ac 0
@@ -22,31 +22,10 @@ Rmn msn man 50
 XM1 map man cm_m cm_m m1p m1n cmo1 cmo1 vcas_m vtail_m vbp_m vbn_m vsdc_m vcm_m vdd 0 integrator
 Io m1n m1p dc 0 ac 0
 
-* next stage: b3 node 2 loaded as in the filter, its inputs through zero-volt meters
-Vqp m1p q1p dc 0
-Vqn m1n q1n dc 0
-XM2 q1p q1n o2n o2p o2p o2n cmo2 cmo2 vcas_m vtail_m vbp_m vbn_m vsdc_m vcm_m vdd 0 integrator
-XC32_m o2p o2n 0 cap_b3_2
-Cw_o2p o2p 0 10f
-Cw_o2n o2n 0 10f
-Xlp_m o2p 0 cap_cmim w=18.21u l=18.21u
-Xln_m o2n 0 cap_cmim w=18.21u l=18.21u
-
-* p hangs on node 2 in place of the b inputs of node 1, which are held at cm_m above
-XP_m o2p o2n pp_m pn_m vtail_m vcas_m vbp_m vbn_m vsdc_m vcm_m vdd 0 first_order
-XB1_m pp_m pn_m b1p_m b1n_m b1v1p_m b1v1n_m vtail_m vcas_m vbp_m vbn_m vsdc_m vcm_m vdd 0 biquad
-XB2_m b1p_m b1n_m b2p_m b2n_m b2v1p_m b2v1n_m vtail_m vcas_m vbp_m vbn_m vsdc_m vcm_m vdd 0 biquad
-XCP_m pp_m pn_m 0 cap_p
-XC11_m b1v1p_m b1v1n_m 0 cap_b1_1
-XC12_m b1p_m b1n_m 0 cap_b1_2
-XC21_m b2v1p_m b2v1n_m 0 cap_b2_1
-XC22_m b2p_m b2n_m 0 cap_b2_2
-Cw_pp_m pp_m 0 10f
-Cw_pn_m pn_m 0 10f
-Cw_b1p_m b1p_m 0 10f
-Cw_b1n_m b1n_m 0 10f
-Cw_b2p_m b2p_m 0 10f
-Cw_b2n_m b2n_m 0 10f
+* next stage, its inputs through zero-volt meters, and the rest of the filter on the bias copy
+Vqp m1p n1p dc 0
+Vqn m1n n1n dc 0
+.include $ROOT/benches/include/section_load.spice
 
 .include $ROOT/benches/include/search.spice
 

@@ -11,8 +11,8 @@
 Vsp sp cm dc 0 ac 0.5
 Vsn sn cm dc 0 ac -0.5
 
-* measured section: b3 on its own bias copy, with p, b1 and b2 so that the copy carries
-* seven integrators as in the filter
+* measured section: b3 node 1 on its own bias copy (section_bias.spice), loaded by
+* section_load.spice
 
 * source for the integrator under test, 50 ohm per side around vcm
 Vap asp cm_m dc 0 ac 0.5
@@ -25,32 +25,11 @@ Ran asn an 50
 * the output load exactly as in the filter (its array and one input). without mismatch the
 * output offset is zero, and a few millivolts of input offset times a gain near 30 would
 * still be far from the rails, so the gain is read directly rather than from a closed loop.
-XI1 ap an cm_m cm_m v1p v1n cmo1 cmo1 vcas_m vtail_m vbp_m vbn_m vsdc_m vcm_m vdd 0 integrator
-XC31_m v1p v1n 0 cap_b3_1
+XI1 ap an cm_m cm_m n1p n1n cmo1 cmo1 vcas_m vtail_m vbp_m vbn_m vsdc_m vcm_m vdd 0 integrator
+XC31_m n1p n1n 0 cap_b3_1
 
-* next stage: b3 node 2, closed on itself and loaded as in the filter
-XI2 v1p v1n o2n o2p o2p o2n cmo2 cmo2 vcas_m vtail_m vbp_m vbn_m vsdc_m vcm_m vdd 0 integrator
-XC32_m o2p o2n 0 cap_b3_2
-Cw_o2p o2p 0 10f
-Cw_o2n o2n 0 10f
-Xlp_m o2p 0 cap_cmim w=18.21u l=18.21u
-Xln_m o2n 0 cap_cmim w=18.21u l=18.21u
-
-* p hangs on node 2 in place of the b inputs of node 1, which are held at cm_m above
-XP_m o2p o2n pp_m pn_m vtail_m vcas_m vbp_m vbn_m vsdc_m vcm_m vdd 0 first_order
-XB1_m pp_m pn_m b1p_m b1n_m b1v1p_m b1v1n_m vtail_m vcas_m vbp_m vbn_m vsdc_m vcm_m vdd 0 biquad
-XB2_m b1p_m b1n_m b2p_m b2n_m b2v1p_m b2v1n_m vtail_m vcas_m vbp_m vbn_m vsdc_m vcm_m vdd 0 biquad
-XCP_m pp_m pn_m 0 cap_p
-XC11_m b1v1p_m b1v1n_m 0 cap_b1_1
-XC12_m b1p_m b1n_m 0 cap_b1_2
-XC21_m b2v1p_m b2v1n_m 0 cap_b2_1
-XC22_m b2p_m b2n_m 0 cap_b2_2
-Cw_pp_m pp_m 0 10f
-Cw_pn_m pn_m 0 10f
-Cw_b1p_m b1p_m 0 10f
-Cw_b1n_m b1n_m 0 10f
-Cw_b2p_m b2p_m 0 10f
-Cw_b2n_m b2n_m 0 10f
+* next stage, and the rest of the filter on the bias copy
+.include $ROOT/benches/include/section_load.spice
 
 * twin of the dut for gm and hd3, outputs held at the dut's operating point
 * its dividers run from a buffered copy of vsdc_m, so the bias copy sees seven integrators
@@ -77,13 +56,13 @@ echo "vsdc_v = $&v(vsdc_m)"
 echo "vsdc_filter_v = $&v(xdut.vsdc)"
 echo "vtail_v = $&v(vtail_m)"
 echo "vtail_filter_v = $&v(xdut.vtail)"
-alter vhp dc = $&v(v1p)
-alter vhn dc = $&v(v1n)
+alter vhp dc = $&v(n1p)
+alter vhn dc = $&v(n1n)
 
 * gain and gm at 1 kHz
 * gm is the current into each hold source per volt across the twin's gates
 ac lin 1 1k 1k
-let a0_db = db((v(v1p) - v(v1n)) / (v(ap) - v(an)))
+let a0_db = db((v(n1p) - v(n1n)) / (v(ap) - v(an)))
 let gm_ms = 1e3 * mag((i(vhp) - i(vhn)) / (2 * (v(tap) - v(tan))))
 echo "a0_db = $&a0_db"
 echo "gm_ms = $&gm_ms"
