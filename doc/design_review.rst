@@ -23,7 +23,7 @@ Findings
    * - 2
      - The integrator loops do not suppress distortion at 5 MHz, so the filter's HD3 is close to the cell's.
      - serious
-     - The cell is held near -47 dBc at 75 mV peak (-47.11 to -50.41 dBc over the four corners). The filter's THD is -47.21 to -50.82 dBc.
+     - The cell is held near -47 dBc at 75 mV peak (-47.11 to -50.41 dBc over the four corners, CI run of commit a1b16d5, extracted core). The filter's THD is -47.21 to -50.82 dBc (same run). At -40 C the cell falls to -44.48 dBc (ff_1v26_85 at 1.26 V, CI run of commit 2d10288), so the -47 dBc target stands in signoff/pending; the filter's THD there is -45.06 dBc against -40 dBc (signoff sim thd --at temp=-40 --at vdd=1.26, commit a600583, extracted core).
      - gain bench prints ``hd3_dbc``; thd row at every corner.
    * - 3
      - A 1 pF core unit cannot serve B3 node 1, whose total is about 1.1 pF per side.

@@ -52,9 +52,9 @@ The figures come from the CI run of commit a1b16d5 (`.ci/run` on a clean clone w
 
 The crossing rows run the cutoff, gain and cmfb benches at every combination of -40 and 85 C with 1.14 and 1.26 V at each corner. Over those 16 runs the cutoff lay between 49.25 and 50.46 MHz, the loaded gain was at least 28.00 dB, the phase margin at least 71.5 degrees and the common-mode step overshoot at most 18.8 %. The best codes spanned 5 (fast, -40 C, 1.26 V) to 25 (slow, 85 C, 1.14 V).
 
-The verdict of that run was SIGNOFF OPEN. Only the model row is open, and it stands in `signoff/pending` with the stretch rows, the model's planted fault and the make targets that are not built. The planted fault with swapped cmfb inputs, drawn into the layout as well as the schematic, was caught by the startup row (638.3 mV at ff_1v26_85). signoff/integrator.toml ended in SIGNOFF PASS in the same run: zero DRC errors, an LVS match, core_gain of 30.58, 29.73, 28.30 and 29.11 dB at the four corners, and the substrate-tie fault caught by LU.b in 35 places.
+The verdict of that run was SIGNOFF OPEN. Only the model row is open, and it stands in `signoff/pending` with the stretch rows, the model's planted fault, the make targets that are not built and the plan's design targets that the cell misses. The planted fault with swapped cmfb inputs, drawn into the layout as well as the schematic, was caught by the startup row (638.3 mV at ff_1v26_85). signoff/integrator.toml ended in SIGNOFF PASS in the same run: zero DRC errors, an LVS match, core_gain of 30.58, 29.73, 28.30 and 29.11 dB at the four corners, and the substrate-tie fault caught by LU.b in 35 places.
 
-The cell itself, in the gain bench at the filter's code, has Gm of 0.86, 0.95, 0.96 and 0.76 mS, a Gm lag at 116 MHz of 3.08, 2.38, 2.73 and 3.49 degrees, and HD3 at 75 mV peak of -47.11, -47.42, -50.41 and -48.24 dBc at the four corners. The filter's passband gain is -1.01, -1.24, -1.42 and -1.22 dB and its DC delay 10.57, 10.17, 10.20 and 10.94 ns (cutoff and group-delay benches of the same run).
+The cell itself, in the gain bench at the filter's code, has Gm of 0.86, 0.95, 0.96 and 0.76 mS, a Gm lag at 116 MHz of 3.08, 2.38, 2.73 and 3.49 degrees, and HD3 at 75 mV peak of -47.11, -47.42, -50.41 and -48.24 dBc at the four corners. At -40 C its HD3 falls below the plan's -47 dBc, to -44.48 dBc at ff_1v26_85 and 1.26 V (gain crossings, CI run of commit 2d10288), where the filter's THD is -45.06 dBc (signoff sim thd --at temp=-40 --at vdd=1.26, commit a600583, extracted core); the cell target stands in `signoff/pending`. The filter's passband gain is -1.01, -1.24, -1.42 and -1.22 dB and its DC delay 10.57, 10.17, 10.20 and 10.94 ns (cutoff and group-delay benches of the same run).
 
 ## Drawn core
 

@@ -76,7 +76,7 @@ The pair and its cascode must fit into the pair's gate-source voltage, because e
 
 ## THD at 150 mVppd down 2.6 dB with the narrower pair
 
-The 150 um pair has less gm1 at the same current, so the degeneration factor at the design Gm fell from about 2.8 to 2.4, and THD at tt_1v20_27 went from -48.1 to -45.5 dBc (`signoff sim ... thd`, schematic, before the arrays were solved again). With the arrays solved again and the 1/10 dividers it is -46.8 dBc at tt_1v20_27 and -46.8 to -50.1 dBc at the other corners, against the -40 dBc of the row (commit 8e4d898). After the bleed was cut to a quarter, the filter's THD is -47.21 to -50.82 dBc and the cell's HD3 -47.11 to -50.41 dBc over the four corners, within the plan's -47 dBc target (CI run of commit a1b16d5, extracted core).
+The 150 um pair has less gm1 at the same current, so the degeneration factor at the design Gm fell from about 2.8 to 2.4, and THD at tt_1v20_27 went from -48.1 to -45.5 dBc (`signoff sim ... thd`, schematic, before the arrays were solved again). With the arrays solved again and the 1/10 dividers it is -46.8 dBc at tt_1v20_27 and -46.8 to -50.1 dBc at the other corners, against the -40 dBc of the row (commit 8e4d898). After the bleed was cut to a quarter, the filter's THD is -47.21 to -50.82 dBc and the cell's HD3 -47.11 to -50.41 dBc over the four corners, within the plan's -47 dBc target (CI run of commit a1b16d5, extracted core). At -40 C the cell misses that target, down to -44.48 dBc at ff_1v26_85 and 1.26 V (gain crossings, CI run of commit 2d10288), and it stands in signoff/pending.
 
 ## Group delay over 4 % with arrays solved for the first circuit
 
