@@ -4,10 +4,15 @@ CORNER ?= tt_1v20_27
 CONFIG := signoff/outgmc7.toml
 PYTHON ?= python3
 
+comma := ,
+space := $(subst ,, )
+CORNERS := tt_1v20_27 ss_1v14_m40 ss_1v14_85 ff_1v26_85
+MODEL_RUN = build/signoff/outgmc7.sim.model/spec/model
+
 ADMITTANCE_CORNER := tt_1v20_27
 ADMITTANCE_LOG := build/signoff/outgmc7.sim.admittance/spec/admittance/$(ADMITTANCE_CORNER)/run.log
 
-.PHONY: all tables admittance arrays sim degeneration test signoff budget layout drc lvs pex model sweeps datasheet
+.PHONY: all tables admittance arrays sim degeneration test signoff budget layout drc lvs pex model models sweeps datasheet
 
 all: test signoff
 
@@ -46,6 +51,19 @@ pex:
 	signoff extract -D merged= signoff/integrator.toml integrator
 	$(PYTHON) layout/merge_fingers.py build/extracted/integrator.spice build/extracted/integrator_merged.spice
 
-budget model sweeps datasheet:
+# the fit and the agreement run at one corner; make sweeps and make budget read build/model/CORNER
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	rm -rf build/model/$(CORNER) && mkdir -p build/model/$(CORNER)
+	cp $(MODEL_RUN)/$(CORNER)/*.raw $(MODEL_RUN)/$(CORNER)/*.txt $(MODEL_RUN)/$(CORNER)/*.log \
+		$(MODEL_RUN)/$(CORNER)/model_params.spice $(MODEL_RUN)/$(CORNER)/integrator.osdi build/model/$(CORNER)/
+
+models:
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 4
+	$(foreach corner,$(CORNERS),rm -rf build/model/$(corner) && mkdir -p build/model/$(corner) && \
+		cp $(MODEL_RUN)/$(corner)/*.raw $(MODEL_RUN)/$(corner)/*.txt $(MODEL_RUN)/$(corner)/*.log \
+		$(MODEL_RUN)/$(corner)/model_params.spice $(MODEL_RUN)/$(corner)/integrator.osdi build/model/$(corner)/ &&) true
+
+budget sweeps datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@false
