@@ -64,6 +64,14 @@ models:
 		cp $(MODEL_RUN)/$(corner)/*.raw $(MODEL_RUN)/$(corner)/*.txt $(MODEL_RUN)/$(corner)/*.log \
 		$(MODEL_RUN)/$(corner)/model_params.spice $(MODEL_RUN)/$(corner)/integrator.osdi build/model/$(corner)/ &&) true
 
-budget sweeps datasheet:
+sweeps:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2
+	@false
+
+budget:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2
+	@false
+
+datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@false
