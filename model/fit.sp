@@ -13,12 +13,18 @@
 Vsp sp cm dc 0 ac 0.5
 Vsn sn cm dc 0 ac -0.5
 
+* inputs at the output common mode of the integrators, where the filter holds every input
+* but p's first pair. the outputs sit some millivolts off vcm, and the triode degeneration
+* follows the pair's source level: with the inputs at vcm, a cell tied to its own outputs
+* had 1.2 % less gm than the cell measured at ff_1v26_85
+Bcmo cmo_m 0 v=(v(o2p)+v(o2n))/2
+
 * measured section: b3 node 1 on its own bias copy, without its array, open at its b inputs
-Vmp msp cm_m dc 0 ac 0
-Vmn msn cm_m dc 0 ac 0
+Vmp msp cmo_m dc 0 ac 0
+Vmn msn cmo_m dc 0 ac 0
 Rmp msp map 50
 Rmn msn man 50
-XM1 map man cm_m cm_m m1p m1n cmo1 cmo1 vcas_m vtail_m vbp_m vbn_m vsdc_m vcm_m vdd 0 integrator
+XM1 map man cmo_m cmo_m m1p m1n cmo1 cmo1 vcas_m vtail_m vbp_m vbn_m vsdc_m vcm_m vdd 0 integrator
 Io m1n m1p dc 0 ac 0
 Vqp m1p n1p dc 0
 Vqn m1n n1n dc 0
@@ -27,11 +33,11 @@ Vqn m1n n1n dc 0
 * held twin for the transfer curve and the noise current
 * its source resistors are noiseless, so its output noise is the cell's own
 Esdc vsdc_twin 0 vsdc_m 0 1
-Vtp tsp cm_m dc 0 ac 0
-Etn tsn cm_m tsp cm_m -1
+Vtp tsp cmo_m dc 0 ac 0
+Etn tsn cmo_m tsp cmo_m -1
 Rtp tsp tap 50 noisy=0
 Rtn tsn tan 50 noisy=0
-XT tap tan cm_m cm_m tp tn cmt cmt vcas_m vtail_m vbp_m vbn_m vsdc_twin vcm_m vdd 0 integrator
+XT tap tan cmo_m cmo_m tp tn cmt cmt vcas_m vtail_m vbp_m vbn_m vsdc_twin vcm_m vdd 0 integrator
 Vhp tp 0 dc {vdd/2}
 Vhn tn 0 dc {vdd/2}
 Hp ihp 0 vhp 1
