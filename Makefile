@@ -72,6 +72,6 @@ budget:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@false
 
+# reads build/signoff/outgmc7, build/signoff/integrator and doc/sweeps; writes doc/plots
 datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@false
+	$(PYTHON) doc/datasheet.py --run build/signoff --sweeps doc/sweeps --out doc/datasheet.md --plots doc/plots
