@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Print each bench's run time from a sign-off run's folders.
 
-The time of one run is the span from its deck (run.sp, written before ngspice starts) to the
-last file written in its folder (the log or the post's output).
+The time of one run is the span from its deck (run.sp, or command.log.cmd for a command
+bench, written before the simulation starts) to the last file written in its folder.
 """
 
 import sys
@@ -12,7 +12,7 @@ from pathlib import Path
 
 def main(argv):
     root = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/outgmc7/spec")
-    decks = sorted(root.rglob("run.sp"))
+    decks = sorted(list(root.rglob("run.sp")) + list(root.rglob("command.log.cmd")))
     if not decks:
         print(f"bench_times: no run folders under {root}", file=sys.stderr)
         return 1

@@ -138,8 +138,28 @@ Findings
    * - 25
      - The passband gain and DC delay differ from the prototype's, and no row limits them.
      - minor
-     - They are stated in README.md at every corner: -1.01 to -1.42 dB and 10.17 to 10.94 ns against the prototype's 10.1 ns. The datasheet and the model are later work.
-     - cutoff and group_delay benches print them; datasheet and model later (pending: make_targets).
+     - They are stated at every corner in README.md and in the datasheet, for the transistors and for the model. The model bench prints both beside the transistors' from the same run: -1.01 to -1.42 dB and 10.17 to 10.94 ns on the transistors against the prototype's 10.1 ns, with the model within 0.12 dB and 0.1 % of them (MODEL_RUN).
+     - the model bench prints ``transistor_dc_gain_db``, ``model_dc_gain_db``, ``transistor_delay_ns`` and ``model_delay_ns``; the datasheet states them.
+   * - 26
+     - The model fit drove the measured integrator and its held twin with their inputs at vcm, but every filter input except P's first pair sits at the output common mode of the integrator before it, some millivolts off vcm, and the triode degeneration follows the pair's source level. The model's cutoff was 0.87, 1.60, 0.12 and 1.68 % from the transistors' at the four corners.
+     - serious
+     - The fit deck holds those inputs at the output common mode of the integrator that loads the measured one. The error fell to 0.45, 0.16, 0.38 and 0.71 % (``signoff sim`` of the model bench at each corner, commit 49e043b).
+     - model_agreement row at every corner.
+   * - 27
+     - The model takes its arrays from the design table, but the kit's MIM density moves by 10 % at the capacitor corners (0.9 and 1.1 times 1.5 fF/um2), so a model at typical capacitance would be off by that much at the extremes.
+     - serious
+     - The fit deck measures one 0.1 pF unit of the arrays at the corner, and the model scales the design table's arrays and the sampler load by that ratio (``fit_cap_scale`` 0.90 at ff_1v26_85 and 1.10 at the slow corners). The arrays' values still come from ``ip/cap_arrays.py`` and never from the netlist, so a slip in the arrays moves the transistors alone.
+     - model_agreement row; the planted b1_arrays_exchanged fault.
+   * - 28
+     - Exchanging B1's two arrays keeps the product of its capacitances, so its pole frequency stays and only its Q changes, and the fault might move the cutoff too little.
+     - moderate
+     - The exchange moves the transistor filter's cutoff at code 13 from 50.08 to 80.17 MHz at tt_1v20_27 (cutoff deck without the code search, on a copy with and without the patch, extracted core). The search then takes code 0, where the transistors reach 51.68 MHz and the model 32.03 MHz, an error of 38.0 % (``signoff sim`` of the model bench on a patched copy of commit 49e043b).
+     - the fault entry b1_arrays_exchanged on model_agreement.
+   * - 29
+     - The model's noise is a white current per output, while the cells also have flicker noise, so the model could overstate the dynamic range.
+     - minor
+     - The white level is the twin's output current noise averaged from 10 to 50 MHz. The model filter gives 273.2 uVrms from 1 kHz to 100 MHz at tt_1v20_27 against 272.0 uVrms from the transistors' noise bench, and a dynamic range of 51.78 dB against the stretch row's 50 dB (MODEL_RUN).
+     - dynamic_range row (stretch) at typical; noise row on the transistors.
 
 Departures from the plan
 ------------------------
@@ -173,6 +193,9 @@ Sense bypasses of 220 fF
 
 Simulated extraction
    The filter and the core's own configuration simulate Magic's extraction after ``layout/merge_fingers.py`` has merged its single fingers, joined the pieces of each rhigh resistor and dropped the floating resistor bodies (``doc/layout.md``). signoff matches that netlist against the schematic. It keeps 1165 of Magic's 1169 fF of wiring capacitance (the floating bodies' capacitance aside, which the kit's rhigh model already carries).
+
+Capacitance scale in the model
+   The plan's model takes every array from the design table. It still does, but scales them by the kit's MIM density at the corner, from one unit capacitor simulated in the fit run (finding 27).
 
 Control case without the signal control
    The control case ties the two gate nodes of each integrator together, in place of moving the divider's output end to cms, because the cms case moves the operating point (finding 15).

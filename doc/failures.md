@@ -93,3 +93,7 @@ With Magic's extraction in every integrator, the cutoff bench took 5 min 21 s at
 ## Pair drain-source voltage 0.17 V at ff_1v26_85 with the quarter bleed
 
 With the bleed cut to a quarter, the cascodes carried more current than the cascode replica's 1.75 uA/um, so their gate-source voltage rose above the replica's and the pair's drain-source voltage fell to 0.173 V at ff_1v26_85 (function bench prints in the CI run of commit aee827a, extracted core), under the 0.18 V that finding 19 asks for when hot. The replica is now 5 um (2 uA/um, the cascodes' density) and its rppd resistor 70 um, which gives 0.190 V at ff_1v26_85 and 0.209 V at tt_1v20_27 (`signoff sim ... function`, extracted core). The cascode keeps about 0.16 V there, and the loaded gain at ff_1v26_85 went from 29.2 to 28.9 dB.
+
+## Model cutoff up to 1.7 % off from the fit's input level
+
+The first model fit drove the measured integrator and the held twin with their inputs at vcm. In the filter every input but P's first pair sits at the output common mode of the integrator before it, which is some millivolts off vcm (7.8 mV at ff_1v26_85), and the triode degeneration follows the pair's source level. At ff_1v26_85 an integrator with its b inputs on its own outputs had an output admittance of 1540.7 uS per side against the 1558.7 uS that the gm and conductance measured at vcm predict, so the cell had about 1.2 % less gm in place (scratch deck of the fit circuit with a second integrator tied as P). The model's cutoff was 0.87, 1.60, 0.12 and 1.68 % from the transistors' at tt_1v20_27, ss_1v14_m40, ss_1v14_85 and ff_1v26_85. The fit deck now holds those inputs at the output common mode of the integrator that loads the measured one, and the error fell to 0.45, 0.16, 0.38 and 0.71 % (`signoff sim signoff/outgmc7.toml model` at each corner, commit 49e043b).
