@@ -68,9 +68,9 @@ sweeps:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@false
 
+# reads build/model/CORNER (make models) and runs the noise and offset benches at tt_1v20_27
 budget:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@false
+	$(PYTHON) model/budget.py
 
 datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
