@@ -37,6 +37,10 @@ class RawPlot:
             )
         return self._data[:, index].copy()
 
+    def row(self, point):
+        """Every variable's value at one point, in the order of names (names may repeat)."""
+        return self._data[point].copy()
+
 
 def read_raw(path, plot=None):
     """Read the first plot of an ngspice raw file, or the plot whose Plotname is plot."""

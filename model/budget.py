@@ -399,7 +399,7 @@ def noise_sources(raw):
     names = [name.lower() for name in plot.names]
     if "v(onoise_total)" not in names:
         raise BudgetError(f"{raw}: no onoise_total")
-    values = plot._data[0].real
+    values = plot.row(0).real
     total = float(values[names.index("v(onoise_total)")])
     prefix = "v(onoise_total_"
     entries = [(name[len(prefix):-1], float(value)) for name, value in zip(names, values)
