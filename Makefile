@@ -64,9 +64,9 @@ models:
 		cp $(MODEL_RUN)/$(corner)/*.raw $(MODEL_RUN)/$(corner)/*.txt $(MODEL_RUN)/$(corner)/*.log \
 		$(MODEL_RUN)/$(corner)/model_params.spice $(MODEL_RUN)/$(corner)/integrator.osdi build/model/$(corner)/ &&) true
 
-sweeps:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@false
+# model sweeps at the four corners, then the transistor THD sweep on two cores (about 15 minutes)
+sweeps: models
+	$(PYTHON) model/sweeps.py --command "make sweeps"
 
 budget:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2

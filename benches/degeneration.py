@@ -97,6 +97,50 @@ def read_figures(out, corners):
     return figures, missing
 
 
+def amplitude_parameter(mvppd):
+    """Peak of the sine on each side (sp and sn), as the deck's amp: a quarter of the mVppd."""
+    return f"{mvppd / 4:g}m"
+
+
+def simulate_amplitudes(project, corners, amplitudes, jobs, out):
+    """The thd bench at each amplitude in mVppd, through signoff sim --at amp=...
+
+    Returns the exit code, which is 1 whenever a figure misses the thd row's limit, so
+    only the figures that read_amplitudes finds tell a failed run.
+    """
+    sweep = ",".join(amplitude_parameter(mvppd) for mvppd in amplitudes)
+    command = ["signoff", "sim", CONFIG, "thd", "--corner", ",".join(corners), "--schematic",
+               "--samples", "0", "-j", str(jobs), "--at", f"amp={sweep}", "--out", str(out)]
+    print("+ (cd", project, "&&", " ".join(command) + ")", flush=True)
+    return subprocess.run(command, cwd=project).returncode
+
+
+def read_amplitudes(out, corners, amplitudes):
+    """THD and code of each corner and amplitude of an amplitude sweep; misses are listed."""
+    values = {}
+    path = Path(out) / "spec" / "values.csv"
+    if path.exists():
+        with path.open() as handle:
+            for row in csv.DictReader(handle):
+                if row["row"] == "thd":
+                    values[row["where"]] = row["value"]
+    figures, missing = {}, []
+    for corner in corners:
+        for mvppd in amplitudes:
+            amp = amplitude_parameter(mvppd)
+            try:
+                value = float(values[f"{corner} amp={amp}"])
+            except (KeyError, ValueError):
+                value = math.nan
+            if not math.isfinite(value):
+                missing.append(f"{mvppd} mVppd at {corner}")
+                continue
+            log = Path(out) / "spec" / "thd" / f"{corner}_amp_{amp}" / "run.log"
+            found = re.findall(r"^code = (\d+)", log.read_text(), re.MULTILINE) if log.exists() else []
+            figures[(corner, mvppd)] = (value, int(found[-1]) if found else None)
+    return figures, missing
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=",".join(CORNERS),
@@ -106,8 +150,18 @@ def main(argv=None):
     parser.add_argument("--control", choices=("tied", "cms"), default="tied",
                         help="gates tied together (default), or divider output ends on cms")
     parser.add_argument("--work", default=str(ROOT / "build" / "degeneration"))
+    parser.add_argument("--amplitudes",
+                        help="thd bench at these inputs in mVppd, with commas between them, "
+                             "in place of the thd and thd_full benches")
     args = parser.parse_args(argv)
     corners = args.corner.split(",")
+    amplitudes = None
+    if args.amplitudes:
+        try:
+            amplitudes = [float(text) for text in args.amplitudes.split(",")]
+        except ValueError:
+            parser.error(f"--amplitudes {args.amplitudes}: not a list of numbers")
+        amplitudes = [int(value) if value == int(value) else value for value in amplitudes]
     work = Path(args.work).resolve()
 
     # design and control copies
@@ -126,6 +180,9 @@ def main(argv=None):
                 raise SystemExit(f"control case: only {moved} divider ends moved to cms")
             print(f"control case: {moved} divider ends moved from the outputs to cms")
         cases[case] = project
+
+    if amplitudes:
+        return amplitude_table(cases, corners, amplitudes, args.jobs, work, args.control)
 
     # one case after the other, at most two ngspice runs at once
     results, failed = {}, []
@@ -151,6 +208,37 @@ def main(argv=None):
             control = results["control"].get((bench, corner), (None,))[0]
             delta = "" if design is None or control is None else f"{design - control:+.2f}"
             print(f"| {corner} | {AMPLITUDES[bench]} | " + " | ".join(cells) + f" | {delta} |")
+    if failed:
+        print("\nno figure from: " + ", ".join(failed), file=sys.stderr)
+        return 1
+    return 0
+
+
+def amplitude_table(cases, corners, amplitudes, jobs, work, control):
+    results, failed = {}, []
+    for case, project in cases.items():
+        out = project / "build" / "sim"
+        simulate_amplitudes(project, corners, amplitudes, jobs, out)
+        results[case], missing = read_amplitudes(out, corners, amplitudes)
+        failed += [f"{case}: {item}" for item in missing]
+
+    print()
+    print(f"THD in dBc of the thd bench, schematic, signoff sim of {CONFIG} --at amp=... in "
+          f"{work}/{{design,control}}, control case {control}")
+    print()
+    print("| corner | input (mVppd) | design | code | control | code | design - control |")
+    print("|---|---|---|---|---|---|---|")
+    for corner in corners:
+        for mvppd in amplitudes:
+            cells = []
+            for case in cases:
+                value, code = results[case].get((corner, mvppd), (None, None))
+                cells += ["no figure" if value is None else f"{value:.2f}",
+                          "-" if code is None else str(code)]
+            design = results["design"].get((corner, mvppd), (None,))[0]
+            control = results["control"].get((corner, mvppd), (None,))[0]
+            delta = "" if design is None or control is None else f"{design - control:+.2f}"
+            print(f"| {corner} | {mvppd:g} | " + " | ".join(cells) + f" | {delta} |")
     if failed:
         print("\nno figure from: " + ", ".join(failed), file=sys.stderr)
         return 1
