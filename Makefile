@@ -64,7 +64,7 @@ models:
 		cp $(MODEL_RUN)/$(corner)/*.raw $(MODEL_RUN)/$(corner)/*.txt $(MODEL_RUN)/$(corner)/*.log \
 		$(MODEL_RUN)/$(corner)/model_params.spice $(MODEL_RUN)/$(corner)/integrator.osdi build/model/$(corner)/ &&) true
 
-# model sweeps at the four corners, then the transistor THD sweep on two cores (about 15 minutes)
+# model sweeps at the four corners, then the transistor THD sweep on two cores (about 11 minutes)
 sweeps: models
 	$(PYTHON) model/sweeps.py --command "make sweeps"
 
