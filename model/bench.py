@@ -36,8 +36,10 @@ CODES = (0, 8, 16, 24, 31)
 NGSPICE_MINUTES = 20
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
-NEEDED = ("code", "vcm_v", "go_us", "gm_ms", "c_out_ff", "c_in_ff", "gm_phase_deg", "c_unit_ff",
-          "gm_twin_ms", "twin_noise_total") + tuple(f"gm_code{c}_ms" for c in CODES)
+LAWS = {"gm": "gm_code{}_ms", "phase": "phase_code{}_deg", "go": "go_code{}_us"}
+NEEDED = (("code", "vcm_v", "go_us", "gm_ms", "c_out_ff", "c_in_ff", "gm_phase_deg", "c_unit_ff",
+           "gm_twin_ms", "phase_twin_deg", "go_twin_us", "twin_noise_total")
+          + tuple(name.format(c) for name in LAWS.values() for c in CODES))
 
 
 class FitError(RuntimeError):
@@ -188,8 +190,15 @@ def fit(figures, curve, spectrum, code_ref):
     """Model parameters of one corner from the fit run's figures and curves."""
     gm_ref = figures["gm_ms"] * 1e-3
     g1, a3, a5 = fit_curvature(*curve)
-    slope, bend = fit_code_law(CODES, [figures[f"gm_code{c}_ms"] for c in CODES],
-                               code_ref, figures["gm_twin_ms"])
+
+    # the twin's gm, pole and conductance across the codes set the shape of each code law
+    def law(name, reference, convert=float):
+        return fit_code_law(CODES, [convert(figures[LAWS[name].format(c)]) for c in CODES],
+                            code_ref, convert(figures[reference]))
+
+    slope, bend = law("gm", "gm_twin_ms")
+    go_slope, go_bend = law("go", "go_twin_us")
+    tp_slope, tp_bend = law("phase", "phase_twin_deg", pole_from_phase)
     # the twin's differential current carries both sides' noise, and the model's two
     # output sources are independent
     in2 = white_level(*spectrum) / 2
@@ -197,8 +206,10 @@ def fit(figures, curve, spectrum, code_ref):
     unit = round(unit, 3)
     unit_design = cap_arrays.DENSITY * unit ** 2 + cap_arrays.FRINGE * 4 * unit
     return {"gm_ref": gm_ref, "code_ref": code_ref, "gm_slope": slope, "gm_bend": bend,
-            "go": figures["go_us"] * 1e-6, "cp": figures["c_out_ff"] * 1e-15,
-            "cin": figures["c_in_ff"] * 1e-15, "tp": pole_from_phase(figures["gm_phase_deg"]),
+            "go": figures["go_us"] * 1e-6, "go_slope": go_slope, "go_bend": go_bend,
+            "cp": figures["c_out_ff"] * 1e-15, "cin": figures["c_in_ff"] * 1e-15,
+            "tp": pole_from_phase(figures["gm_phase_deg"]), "tp_slope": tp_slope,
+            "tp_bend": tp_bend,
             "a3": a3, "a5": a5, "in2": in2,
             "cap_scale": figures["c_unit_ff"] * 1e-15 / unit_design,
             "vcm": figures["vcm_v"], "twin_gm": g1}
@@ -214,7 +225,8 @@ def capacitors(scale):
     return caps
 
 
-MODEL_KEYS = ("gm_ref", "code_ref", "gm_slope", "gm_bend", "go", "cp", "cin", "tp", "a3", "a5", "in2")
+MODEL_KEYS = ("gm_ref", "code_ref", "gm_slope", "gm_bend", "go", "go_slope", "go_bend", "cp", "cin",
+              "tp", "tp_slope", "tp_bend", "a3", "a5", "in2")
 
 
 def params_text(parameters, caps, code, source):
@@ -309,7 +321,8 @@ def run(folder, header, netlist, project, source):
     for c in (0, 31):
         out[f"transistor_f3db_code{c}_mhz"] = cutoff(*response(folder / f"filter_ac_code{c}.raw")) / 1e6
     out.update({f"fit_{key}": parameters[key] for key in
-                ("gm_slope", "gm_bend", "a3", "a5", "cap_scale")})
+                ("gm_slope", "gm_bend", "go_slope", "go_bend", "tp_slope", "tp_bend", "a3", "a5",
+                 "cap_scale")})
     out["fit_gm_ms"] = parameters["gm_ref"] * 1e3
     out["fit_go_us"] = parameters["go"] * 1e6
     out["fit_cp_ff"] = parameters["cp"] * 1e15

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas.raw import read_raw  # noqa: E402
 from meas.thd import harmonic_dbc, thd_dbc  # noqa: E402
-from model.bench import FitError, cap_arrays, deck, filter_figures, ngspice, response  # noqa: E402
+from model.bench import MODEL_KEYS, FitError, cap_arrays, deck, filter_figures, ngspice, response  # noqa: E402
 
 CORNERS = ("tt_1v20_27", "ss_1v14_m40", "ss_1v14_85", "ff_1v26_85")
 TYPICAL = "tt_1v20_27"
@@ -34,7 +34,6 @@ JOBS = 2
 SECTIONS = ("p", "b1", "b2", "b3")
 SECTION_NODES = {"p": ("p",), "b1": ("b1_1", "b1_2"), "b2": ("b2_1", "b2_2"), "b3": ("b3_1", "b3_2")}
 NODES = sum(SECTION_NODES.values(), ())
-MODEL_KEYS = ("gm_ref", "code_ref", "gm_slope", "gm_bend", "go", "cp", "cin", "tp", "a3", "a5", "in2")
 IDEAL_GAIN = 1e9
 
 THD_F0 = 5e6

@@ -97,13 +97,23 @@ echo "c_out_ff = $&c_out_ff"
 echo "c_in_ff = $&c_in_ff"
 echo "gm_phase_deg = $&gm_phase_deg"
 
-* twin gm at the filter's code, the reference of its code law
+* twin gm, gm phase and output conductance at the filter's code, the references of the code laws
 alter io acmag = 0
 alter vtp acmag = 0.5
 ac lin 1 1e3 1e3
 let gmt = 1e3 * mag((i(vhp) - i(vhn)) / (2 * (v(tap) - v(tan))))
 echo "gm_twin_ms = $&gmt"
+ac lin 1 116e6 116e6
+let pht = 180 / pi * cph((i(vhp) - i(vhn)) / (v(tap) - v(tan)))
+echo "phase_twin_deg = $&pht"
 alter vtp acmag = 0
+alter vhp acmag = 0.5
+alter vhn acmag = -0.5
+ac lin 1 1e3 1e3
+let got = -1e6 * real(i(vhp) - i(vhn))
+echo "go_twin_us = $&got"
+alter vhp acmag = 0
+alter vhn acmag = 0
 
 * unit capacitor at 116 MHz
 alter vunit acmag = 1
@@ -126,7 +136,7 @@ setplot previous
 wrdata twin_noise.txt onoise_spectrum
 alter vtp acmag = 0
 
-* twin gm across the codes, and the transistors' cutoff at the end codes
+* the same across the codes, and the transistors' cutoff at the end codes
 foreach c 0 8 16 24 31
   alterparam code = $c
   reset
@@ -137,7 +147,17 @@ foreach c 0 8 16 24 31
   ac lin 1 1e3 1e3
   let gmc = 1e3 * mag((i(vhp) - i(vhn)) / (2 * (v(tap) - v(tan))))
   echo "gm_code{$c}_ms = $&gmc"
+  ac lin 1 116e6 116e6
+  let phc = 180 / pi * cph((i(vhp) - i(vhn)) / (v(tap) - v(tan)))
+  echo "phase_code{$c}_deg = $&phc"
   alter vtp acmag = 0
+  alter vhp acmag = 0.5
+  alter vhn acmag = -0.5
+  ac lin 1 1e3 1e3
+  let goc = -1e6 * real(i(vhp) - i(vhn))
+  echo "go_code{$c}_us = $&goc"
+  alter vhp acmag = 0
+  alter vhn acmag = 0
   if $c = 0 or $c = 31
     alter vsp acmag = 0.5
     alter vsn acmag = -0.5

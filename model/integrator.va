@@ -17,18 +17,24 @@ parameter real code_ref = 13 from [0:31];
 parameter real gm_slope = 0;
 parameter real gm_bend = 0;
 
-// output conductance, node and input capacitance per side
+// output conductance at code_ref and against the code, node and input capacitance per side
 parameter real go = 50e-6 from [0:inf);
+parameter real go_slope = 0;
+parameter real go_bend = 0;
 parameter real cp = 0.8e-12 from [0:inf);
 parameter real cin = 0.13e-12 from [0:inf);
 
-// excess-phase pole, odd curvature of the transfer, white output noise per side
+// excess-phase pole at code_ref and against the code
 parameter real tp = 70e-12 from [0:inf);
+parameter real tp_slope = 0;
+parameter real tp_bend = 0;
+
+// odd curvature of the transfer, white output noise per side
 parameter real a3 = 0;
 parameter real a5 = 0;
 parameter real in2 = 0 from [0:inf);
 
-real gm, va, vb, dc;
+real gm, gout, tpole, va, vb, dc, dc2;
 
 analog function real f;
     input v, k3, k5;
@@ -37,18 +43,23 @@ analog function real f;
 endfunction
 
 analog begin
+    // the installed OpenVAF miscompiled these laws nested as 1 + dc (slope + dc bend), and a
+    // two-integrator loop lost half its gain; the expanded form compiles right (tests/test_model_va.py)
     dc = code - code_ref;
-    gm = gm_ref * (1 + dc * (gm_slope + dc * gm_bend));
+    dc2 = dc * dc;
+    gm = gm_ref * (1 + gm_slope * dc + gm_bend * dc2);
+    gout = go * (1 + go_slope * dc + go_bend * dc2);
+    tpole = tp * (1 + tp_slope * dc + tp_bend * dc2);
     va = V(ap, an);
     vb = V(bp, bn);
 
-    // x carries f(va) + f(vb) through the excess pole: x + tp dx/dt = f(va) + f(vb)
+    // x carries f(va) + f(vb) through the excess pole: x + tpole dx/dt = f(va) + f(vb)
     I(x) <+ V(x) - f(va, a3, a5) - f(vb, a3, a5);
-    I(x) <+ ddt(tp * V(x));
+    I(x) <+ ddt(tpole * V(x));
 
-    // (c + cp) dv/dt = +-gm x - go v on each output
-    I(outp, ref) <+ -gm * V(x) + go * V(outp, ref) + ddt((c + cp) * V(outp, ref));
-    I(outn, ref) <+ gm * V(x) + go * V(outn, ref) + ddt((c + cp) * V(outn, ref));
+    // (c + cp) dv/dt = +-gm x - gout v on each output
+    I(outp, ref) <+ -gm * V(x) + gout * V(outp, ref) + ddt((c + cp) * V(outp, ref));
+    I(outn, ref) <+ gm * V(x) + gout * V(outn, ref) + ddt((c + cp) * V(outn, ref));
     I(outp, ref) <+ white_noise(in2, "outp");
     I(outn, ref) <+ white_noise(in2, "outn");
 

@@ -17,7 +17,8 @@ CP = 0.5e-12
 TP = 100e-12
 
 MODEL = (f".model gmc integrator (gm_ref={GM} code_ref=13 gm_slope=0.02 gm_bend=-1e-4 go={GO} "
-         f"cp={CP} cin=0.1p tp={TP} a3=-3 a5=-20 in2=1e-22)")
+         f"go_slope=0.01 go_bend=2e-4 cp={CP} cin=0.1p tp={TP} tp_slope=-0.01 tp_bend=1e-4 "
+         f"a3=-3 a5=-20 in2=1e-22)")
 
 
 def run(tmp_path, body, control):
@@ -61,15 +62,24 @@ echo "ph100 = $&ph100"
     assert figures["ph100"] == pytest.approx(math.degrees(math.atan2(h.imag, h.real)), abs=0.01)
 
 
-def test_code_law(tmp_path):
+def test_code_laws(tmp_path):
     body = "Vin a 0 dc 0 ac 1\nN1 a 0 0 0 op on 0 gmc c=2p code=31"
     control = """ac lin 1 1k 1k
 let a0 = mag(v(op) - v(on))
 echo "a0 = $&a0"
+ac lin 1 1g 1g
+let ph = 180 / pi * cph(v(op) - v(on))
+echo "ph = $&ph"
 """
     figures = run(tmp_path, body, control)
     d = 31 - 13
-    assert figures["a0"] == pytest.approx(2 * GM * (1 + 0.02 * d - 1e-4 * d * d) / GO, rel=1e-3)
+    gm = GM * (1 + 0.02 * d - 1e-4 * d * d)
+    go = GO * (1 + 0.01 * d + 2e-4 * d * d)
+    tp = TP * (1 - 0.01 * d + 1e-4 * d * d)
+    assert figures["a0"] == pytest.approx(2 * gm / go, rel=1e-3)
+    w = 2 * math.pi * 1e9
+    h = 2 * gm / (go + 1j * w * (C + CP)) / (1 + 1j * w * tp)
+    assert figures["ph"] == pytest.approx(math.degrees(math.atan2(h.imag, h.real)), abs=0.01)
 
 
 def test_transfer_curvature_and_both_inputs(tmp_path):
@@ -97,3 +107,30 @@ echo "s = $&s"
 """
     figures = run(tmp_path, body, control)
     assert figures["s"] == pytest.approx(math.sqrt(2e-22) / GO, rel=1e-3)
+
+
+def test_two_integrator_loop(tmp_path):
+    # a biquad with every code law in use, against its node equations
+    body = ("Vin a 0 dc 0 ac 1\n"
+            "N1 a 0 v2n v2p v1p v1n 0 gmc c=1p code=20\n"
+            "N2 v1p v1n v2n v2p v2p v2n 0 gmc c=2p code=20")
+    control = """ac lin 1 100meg 100meg
+let h = v(v2p) - v(v2n)
+let m = mag(h)
+let ph = 180 / pi * cph(h)
+echo "m = $&m"
+echo "ph = $&ph"
+"""
+    figures = run(tmp_path, body, control)
+    d = 20 - 13
+    gm = GM * (1 + 0.02 * d - 1e-4 * d * d)
+    go = GO * (1 + 0.01 * d + 2e-4 * d * d)
+    tp = TP * (1 - 0.01 * d + 1e-4 * d * d)
+    s = 2j * math.pi * 100e6
+    drive = 2 * gm / (1 + s * tp)
+    y1 = go + s * (1e-12 + CP + 0.1e-12)
+    y2 = go + s * (2e-12 + CP + 2 * 0.1e-12)
+    k = drive / (y2 + drive)
+    h = k * drive / (y1 + drive * k)
+    assert figures["m"] == pytest.approx(abs(h), rel=1e-3)
+    assert figures["ph"] == pytest.approx(math.degrees(math.atan2(h.imag, h.real)), abs=0.05)
