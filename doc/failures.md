@@ -97,3 +97,11 @@ With the bleed cut to a quarter, the cascodes carried more current than the casc
 ## Model cutoff up to 1.7 % off from the fit's input level
 
 The first model fit drove the measured integrator and the held twin with their inputs at vcm. In the filter every input but P's first pair sits at the output common mode of the integrator before it, which is some millivolts off vcm (7.8 mV at ff_1v26_85), and the triode degeneration follows the pair's source level. At ff_1v26_85 an integrator with its b inputs on its own outputs had an output admittance of 1540.7 uS per side against the 1558.7 uS that the gm and conductance measured at vcm predict, so the cell had about 1.2 % less gm in place (scratch deck of the fit circuit with a second integrator tied as P). The model's cutoff was 0.87, 1.60, 0.12 and 1.68 % from the transistors' at tt_1v20_27, ss_1v14_m40, ss_1v14_85 and ff_1v26_85. The fit deck now holds those inputs at the output common mode of the integrator that loads the measured one, and the error fell to 0.45, 0.16, 0.38 and 0.71 % (`signoff sim signoff/outgmc7.toml model` at each corner, commit 49e043b).
+
+## Model off by 5 to 8 % at the top code
+
+The first model held the output conductance and the excess pole at their values at the best code, and let only gm follow the code. At code 31 its cutoff was 75.76 MHz against the transistors' 71.78 MHz at tt_1v20_27 and 79.62 against 73.65 MHz at ff_1v26_85 (model/sweeps.py on the fits of commit 9c168b8). The tail current raises the output conductance and shortens the excess delay with the code, so the higher codes kept too much gain and too much lag. The fit now measures the twin's gm phase and output conductance at codes 0, 8, 16, 24 and 31 and fits a quadratic law in the code for each, as for gm. At code 31 the model is 0.3 % (tt_1v20_27) and 0.6 % (ff_1v26_85) above the transistors, and at code 0 0.7 and 0.9 % (model/sweeps.py on scratch fits of commit dc570c9 at those two corners).
+
+## Two-integrator loop at half gain from a miscompiled law
+
+Written as go (1 + dc (go_slope + dc go_bend)) together with the same form for the pole, the compiled model gave a two-integrator loop 0.744 V/V at 100 MHz where its node equations give 1.469 V/V, although one integrator alone was right. Either law alone compiled right. The laws are now written expanded (1 + slope dc + bend dc2), and tests/test_model_va.py holds the loop, with every law in use, against its node equations. That test fails on the nested form.
