@@ -20,7 +20,8 @@ sys.path.insert(0, str(ROOT))
 
 from meas.raw import read_raw  # noqa: E402
 from meas.thd import harmonic_dbc, thd_dbc  # noqa: E402
-from model.bench import MODEL_KEYS, FitError, cap_arrays, deck, filter_figures, ngspice, response  # noqa: E402
+from model.bench import (MODEL_KEYS, FitError, cap_arrays, deck, filter_figures, ngspice,  # noqa: E402
+                         params_text, response)
 
 CORNERS = ("tt_1v20_27", "ss_1v14_m40", "ss_1v14_85", "ff_1v26_85")
 TYPICAL = "tt_1v20_27"
@@ -186,16 +187,9 @@ def section_filter(target):
 
 
 def params_file(target, cards, caps, code, vcm):
-    lines = ["* model cards of a budget variant, written by model/budget.py"]
-    for section in SECTIONS:
-        lines.append(f".model outgmc7_integrator_{section} integrator (")
-        lines += [f"+ {key}={cards[section][key]:.9e}" for key in MODEL_KEYS]
-        lines.append("+ )")
-    for name, value in caps.items():
-        lines.append(f".param {name}={value:.9e}")
-    lines.append(f".param vcm={vcm:.6f}")
-    lines.append(f".param code={int(code)}")
-    Path(target).write_text("\n".join(lines) + "\n")
+    named = {f"outgmc7_integrator_{section}": cards[section] for section in SECTIONS}
+    Path(target).write_text(params_text(named, caps, code, vcm,
+                                        "model cards of a budget variant, written by model/budget.py"))
     return Path(target)
 
 

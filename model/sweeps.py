@@ -282,6 +282,7 @@ def sweep_corner(corner, model_folder, work, run):
 
 def sweep_degeneration(corners, amplitudes, work, jobs, run):
     cases = {"design": Path(work) / "design", "tied gates": Path(work) / "tied"}
+    copies = {"design": "a copy of the project", "tied gates": "a copy with sdcn tied to sdcp"}
     rows, failures = [], []
     for case, project in cases.items():
         figures = {}
@@ -298,7 +299,7 @@ def sweep_degeneration(corners, amplitudes, work, jobs, run):
             degeneration.simulate_amplitudes(project, corners, amplitudes, jobs, out)
             figures, missing = degeneration.read_amplitudes(out, corners, amplitudes)
             failures += [f"{case}: thd at {item}" for item in missing]
-        case_run = f"signoff sim {degeneration.CONFIG} thd --schematic --at amp=... in {project}, from {run}"
+        case_run = f"signoff sim {degeneration.CONFIG} thd --schematic --at amp=... in {copies[case]}, from {run}"
         for corner in corners:
             for mvppd in amplitudes:
                 thd, code = figures.get((corner, mvppd), (None, None))

@@ -144,3 +144,14 @@ def test_capacitors_scale_with_the_corner_and_keep_the_routes():
     assert slow["c_b1_1"] == pytest.approx(1.1 * typical["c_b1_1"])
     assert slow["c_route"] == typical["c_route"]
     assert typical["c_b1_1"] > typical["c_b1_2"]
+
+
+def test_parameter_file_holds_every_card_and_key():
+    values = {key: 1.0 + index for index, key in enumerate(bench.MODEL_KEYS)}
+    text = bench.params_text({"a": values, "b": values}, {"c_p": 2e-12}, 13, 0.6, "note")
+    assert text.count(".model ") == 2
+    assert "+ gm_ref=1.000000000e+00" in text
+    assert f"+ in2={float(len(bench.MODEL_KEYS)):.9e}" in text
+    assert ".param c_p=2.000000000e-12" in text and ".param code=13" in text
+    with pytest.raises(KeyError):
+        bench.params_text({"a": {"gm_ref": 1.0}}, {}, 13, 0.6, "note")
