@@ -189,7 +189,9 @@ def sweep_corner(corner, model_folder, work, run):
     folder.mkdir(parents=True, exist_ok=True)
     rows = {"cutoff_code.csv": [], "thd_amplitude.csv": [], "response.csv": []}
     failures = []
-    transistor_run = f"make models, read from {model_folder} by {run}"
+    shown = Path(model_folder).resolve()
+    shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
+    transistor_run = f"make models, read from {shown} by {run}"
 
     try:
         params, osdi, best = parameter_file(model_folder)
