@@ -556,7 +556,8 @@ def plot_degeneration(sweep, corner_names, limit, path):
 # document sections
 
 def sweep_note(sweep, sources):
-    runs = sorted({row["run"] for row in sweep["rows"]})
+    # one entry for runs that differ only in their corner
+    runs = sorted({re.sub(r"/(tt|ss|ff|sf|fs)_\w+", "/CORNER", row["run"]) for row in sweep["rows"]})
     return (f"The data are from the {' and the '.join(sources)}, taken from "
             f"{shown(sweep['path'])} (`make sweeps`, runs {', '.join(f'`{run}`' for run in runs)}), "
             f"whose header comment reads \"{sweep['comment']}\".")

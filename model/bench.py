@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -244,14 +245,28 @@ def params_text(cards, caps, code, vcm, note):
 
 # runs
 
-def deck(template, target, substitutions, title=None, includes=()):
+def deck(template, target, substitutions, title=None, includes=(), temp=None):
+    """A deck from a template: $NAME substituted, includes after the title, .temp before .control."""
     text = Path(template).read_text()
     for key, value in substitutions.items():
         text = text.replace(f"${key}", str(value))
+    if temp is not None:
+        if "\n.control" not in text:
+            raise FitError(f"{template}: no .control section to put .temp before")
+        text = text.replace("\n.control", f"\n.temp {temp}\n.control", 1)
     first, _, rest = text.partition("\n")
     head = [title or first] + [f".include {path}" for path in includes]
     Path(target).write_text("\n".join(head) + "\n" + rest)
     return Path(target)
+
+
+def corner_temperature(corner, limits=ROOT / "signoff" / "outgmc7.limits.toml"):
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    for entry in corners:
+        if entry.get("name") == corner:
+            return entry["temp"]
+    raise FitError(f"{limits}: no corner {corner}")
 
 
 def ngspice(folder, deck_path, log_name):
@@ -284,7 +299,7 @@ def compile_model(folder):
     return target
 
 
-def run(folder, header, netlist, project, source):
+def run(folder, header, netlist, project, source, temp):
     folder = Path(folder)
     fit_deck = deck(ROOT / "model" / "fit.sp", folder / "fit.sp", {"ROOT": project},
                     includes=(header, netlist))
@@ -302,11 +317,8 @@ def run(folder, header, netlist, project, source):
     osdi = compile_model(folder)
 
     substitutions = {"ROOT": project, "PARAMS": params, "OSDI": osdi}
-    temp = os.environ.get("SIGNOFF_TEMP", "27")
     for name in ("ac", "noise"):
-        deck(ROOT / "model" / f"{name}.sp", folder / f"model_{name}.sp", substitutions)
-        text = Path(folder, f"model_{name}.sp").read_text()
-        Path(folder, f"model_{name}.sp").write_text(text.replace("\n.control", f"\n.temp {temp}\n.control", 1))
+        deck(ROOT / "model" / f"{name}.sp", folder / f"model_{name}.sp", substitutions, temp=temp)
     ngspice(folder, folder / "model_ac.sp", "model_ac.log")
     noise = parse_figures(ngspice(folder, folder / "model_noise.sp", "model_noise.log"))
     require(noise, ["vn_uvrms"])
@@ -339,13 +351,15 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--temp", default=os.environ.get("SIGNOFF_TEMP"),
+                        help="temperature of the model decks, in C")
     parser.add_argument("--source", default="signoff's netlist of the cells, extracted integrator core")
     args = parser.parse_args(argv)
-    for name in ("folder", "header", "netlist"):
+    for name in ("folder", "header", "netlist", "temp"):
         if not getattr(args, name):
             parser.error(f"--{name} or its SIGNOFF_ variable is needed")
     try:
-        out = run(args.folder, args.header, args.netlist, Path.cwd(), args.source)
+        out = run(args.folder, args.header, args.netlist, Path.cwd(), args.source, float(args.temp))
     except FitError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -20,12 +20,11 @@ sys.path.insert(0, str(ROOT))
 
 from meas.raw import read_raw  # noqa: E402
 from meas.thd import harmonic_dbc, thd_dbc  # noqa: E402
-from model.bench import (MODEL_KEYS, FitError, cap_arrays, deck, filter_figures, ngspice,  # noqa: E402
-                         params_text, response)
+from model.bench import (MODEL_KEYS, FitError, cap_arrays, corner_temperature, deck,  # noqa: E402
+                         filter_figures, ngspice, params_text, response)
 
 CORNERS = ("tt_1v20_27", "ss_1v14_m40", "ss_1v14_85", "ff_1v26_85")
 TYPICAL = "tt_1v20_27"
-TEMPS = {"tt_1v20_27": 27, "ss_1v14_m40": -40, "ss_1v14_85": 85, "ff_1v26_85": 85}
 CONFIG = "signoff/outgmc7.toml"
 LIMITS = "signoff/outgmc7.limits.toml"
 SIGNOFF_MINUTES = 40
@@ -199,12 +198,11 @@ def model_run(folder, template, cards, caps, corner_data, raw_name):
     card, params, _ = corner_data["model"]
     params_path = params_file(folder / "params.spice", cards, caps, params["code"], params["vcm"])
     filter_path = section_filter(folder / "filter.spice")
-    deck_path = deck(template, folder / "run.sp",
-                     {"ROOT": ROOT, "PARAMS": params_path, "FILTER": filter_path,
-                      "OSDI": Path(corner_data["osdi"]).resolve(), "RAW": raw_name})
-    text = deck_path.read_text().replace("\n.control", f"\n.temp {corner_data['temp']}\n.control", 1)
-    deck_path.write_text(text)
     try:
+        deck_path = deck(template, folder / "run.sp",
+                         {"ROOT": ROOT, "PARAMS": params_path, "FILTER": filter_path,
+                          "OSDI": Path(corner_data["osdi"]).resolve(), "RAW": raw_name},
+                         temp=corner_data["temp"])
         ngspice(folder, deck_path, "run.log")
     except FitError as error:
         raise BudgetError(str(error)) from None
@@ -289,7 +287,7 @@ def corner_inputs(model_root, corner):
     if int(params["code"]) != int(figures["code"]):
         raise BudgetError(f"{folder}: code {params['code']} in model_params.spice, {figures['code']} in figures.txt")
     return {"model": (card, params, figures), "osdi": folder / "integrator.osdi",
-            "temp": TEMPS[corner], "scale": figures["fit_cap_scale"]}
+            "temp": corner_temperature(corner), "scale": figures["fit_cap_scale"]}
 
 
 def run_model_parts(model_root, work, corners, pool):

@@ -13,7 +13,6 @@ import re
 import shlex
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -26,7 +25,7 @@ import degeneration  # noqa: E402
 from meas.group_delay import group_delay  # noqa: E402
 from meas.raw import read_raw  # noqa: E402
 from meas.thd import harmonic_dbc, thd_dbc  # noqa: E402
-from model.bench import FitError, cutoff, deck, ngspice, response  # noqa: E402
+from model.bench import FitError, corner_temperature, cutoff, deck, ngspice, response  # noqa: E402
 
 CORNERS = ("tt_1v20_27", "ss_1v14_m40", "ss_1v14_85", "ff_1v26_85")
 CODES = range(32)
@@ -75,15 +74,6 @@ def revision(root=ROOT):
     except (OSError, subprocess.CalledProcessError) as error:
         raise SweepError(f"git cannot name the commit ({error})") from None
     return commit + (" with uncommitted edits" if status else "")
-
-
-def temperature(corner, limits=ROOT / "signoff" / "outgmc7.limits.toml"):
-    with open(limits, "rb") as handle:
-        corners = tomllib.load(handle).get("corner", [])
-    for entry in corners:
-        if entry.get("name") == corner:
-            return entry["temp"]
-    raise SweepError(f"{limits}: no corner {corner}")
 
 
 def parameter_file(folder):
@@ -177,9 +167,7 @@ def _text(key, value):
 # model runs
 
 def run_deck(template, folder, name, corner, substitutions):
-    target = deck(template, Path(folder) / f"{name}.sp", substitutions)
-    text = target.read_text()
-    target.write_text(text.replace("\n.control", f"\n.temp {temperature(corner)}\n.control", 1))
+    target = deck(template, Path(folder) / f"{name}.sp", substitutions, temp=corner_temperature(corner))
     ngspice(folder, target, f"{name}.log")
 
 

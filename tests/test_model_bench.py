@@ -155,3 +155,26 @@ def test_parameter_file_holds_every_card_and_key():
     assert ".param c_p=2.000000000e-12" in text and ".param code=13" in text
     with pytest.raises(KeyError):
         bench.params_text({"a": {"gm_ref": 1.0}}, {}, 13, 0.6, "note")
+
+
+def test_deck_puts_includes_after_the_title_and_temp_before_control(tmp_path):
+    template = tmp_path / "t.sp"
+    template.write_text("* title\n.include $ROOT/a.spice\n.control\nrun\n.endc\n.end\n")
+    text = bench.deck(template, tmp_path / "out.sp", {"ROOT": "/x"}, includes=("h.spice",),
+                      temp=-40).read_text()
+    assert text.splitlines()[:3] == ["* title", ".include h.spice", ".include /x/a.spice"]
+    assert ".temp -40\n.control" in text
+
+
+def test_deck_without_control_cannot_take_a_temperature(tmp_path):
+    template = tmp_path / "t.sp"
+    template.write_text("* title\nR1 a 0 1\n.end\n")
+    with pytest.raises(FitError):
+        bench.deck(template, tmp_path / "out.sp", {}, temp=27)
+
+
+def test_corner_temperatures_come_from_the_limits():
+    assert bench.corner_temperature("ss_1v14_m40") == -40
+    assert bench.corner_temperature("ff_1v26_85") == 85
+    with pytest.raises(FitError):
+        bench.corner_temperature("nokit_corner")
