@@ -38,8 +38,8 @@ Findings
    * - 5
      - A model without excess phase or node parasitic cannot agree within 2 %.
      - serious
-     - The model will fit both from block runs.
-     - model_agreement row, later (pending).
+     - The model fits both from runs of one integrator in place at the filter's code, with its next stage loaded as in the filter (``model/fit.sp``): the node capacitance and input capacitance from its admittance, and one excess pole per integrator from the phase of its Gm at 116 MHz, written as an internal node of ``model/integrator.va``. The model's cutoff lies within 0.16 to 0.71 % of the transistors' at the four corners (model bench of the sign-off run of commit aec3c95).
+     - model_agreement row at every corner.
    * - 6
      - The common-mode loop of B3 node 1 had about 3 degrees of margin with a mirror-driven full load.
      - serious
@@ -63,8 +63,8 @@ Findings
    * - 10
      - The planted array fault could not move the model row if the model read capacitors from the netlist.
      - serious
-     - The model will take its capacitors from the design table, and the fault exchanges B1's two arrays.
-     - the fault on model_agreement, later (pending).
+     - The model takes its capacitors from the design table of ``ip/cap_arrays.py`` (finding 27), and the planted fault exchanges B1's two arrays in ``ip/outgmc7.spice`` (finding 28).
+     - the fault b1_arrays_exchanged on model_agreement.
    * - 11
      - The tuning step was too coarse at low codes.
      - minor
@@ -89,7 +89,7 @@ Findings
      - The output-signal control of the degeneration barely acts. With the divider's output end on the sense node cms, THD at 300 mVppd was -33.77 against -34.63 dBc at tt_1v20_27, and the divider's pole sat near 2 MHz.
      - serious
      - The control cancels between the two parallel triode devices, and the cms comparison ran at another operating point. The divider is now flat to 50 MHz with a 10 fF compensation capacitor and puts a tenth of the output on the gates, for the larger gate-source voltage that the reference asks for. The comparison with the gates tied shows no effect at any corner, and the stretch row stays unmet after three recorded attempts (see the section below).
-     - ``make degeneration`` at every corner; thd_full_scale (stretch, pending).
+     - ``make degeneration`` at every corner, and ``make sweeps`` from 50 to 400 mVppd (``doc/sweeps/degeneration.csv``, at most 0.01 dB between the cases); thd_full_scale (stretch, pending).
    * - 16
      - The cutoff cannot be reached at slow process, 1.14 V and 85 C: 45.3 MHz at code 31, loaded gain 25.9 dB.
      - serious
@@ -138,7 +138,7 @@ Findings
    * - 25
      - The passband gain and DC delay differ from the prototype's, and no row limits them.
      - minor
-     - They are stated at every corner in README.md and in the datasheet, for the transistors and for the model. The model bench prints both beside the transistors' from the same run: -1.01 to -1.42 dB and 10.17 to 10.94 ns on the transistors against the prototype's 10.1 ns, with the model within 0.12 dB and 0.1 % of them (MODEL_RUN).
+     - They are stated at every corner in README.md and in the datasheet, for the transistors and for the model. The model bench prints both beside the transistors' from the same run: -1.01 to -1.42 dB and 10.17 to 10.94 ns on the transistors against the prototype's 10.1 ns, with the model within 0.12 dB and 0.1 % of them (model bench of the sign-off run of commit aec3c95).
      - the model bench prints ``transistor_dc_gain_db``, ``model_dc_gain_db``, ``transistor_delay_ns`` and ``model_delay_ns``; the datasheet states them.
    * - 26
      - The model fit drove the measured integrator and its held twin with their inputs at vcm, but every filter input except P's first pair sits at the output common mode of the integrator before it, some millivolts off vcm, and the triode degeneration follows the pair's source level. The model's cutoff was 0.87, 1.60, 0.12 and 1.68 % from the transistors' at the four corners.
@@ -158,8 +158,19 @@ Findings
    * - 29
      - The model's noise is a white current per output, while the cells also have flicker noise, so the model could overstate the dynamic range.
      - minor
-     - The white level is the twin's output current noise averaged from 10 to 50 MHz. The model filter gives 273.2 uVrms from 1 kHz to 100 MHz at tt_1v20_27 against 272.0 uVrms from the transistors' noise bench, and a dynamic range of 51.78 dB against the stretch row's 50 dB (MODEL_RUN).
+     - The white level is the twin's output current noise averaged from 10 to 50 MHz. The model filter gives 273.2 uVrms from 1 kHz to 100 MHz at tt_1v20_27 against 272.0 uVrms from the transistors' noise bench, and a dynamic range of 51.78 dB against the stretch row's 50 dB (model bench of the sign-off run of commit aec3c95).
      - dynamic_range row (stretch) at typical; noise row on the transistors.
+   * - 30
+     - With its output conductance and excess pole held at the best code's values, the model ran 5.5 % (tt_1v20_27) and 8 % (ff_1v26_85) fast of the transistors at code 31, so the code sweep on the model misdescribed the end codes.
+     - moderate
+     - The twin's output conductance and gm phase are measured at codes 0, 8, 16, 24 and 31, and go and the excess pole follow quadratic laws in the code, as gm does. The installed OpenVAF miscompiled those laws in their nested form (a two-integrator loop at half its gain), so they are written expanded and a unit test holds a loop to its node equations (``doc/failures.md``). The model now lies within -0.07 to +0.85 % of the transistors at codes 0 and 31 (``doc/sweeps/cutoff_code.csv``, make sweeps at commit 46d926d).
+     - the model bench prints the transistors' cutoff at codes 0 and 31; ``make sweeps`` records both beside the model's; tests/test_model_va.py.
+   * - 31
+     - The model's curvature comes from the held cell alone, without the output-controlled degeneration, the output conductance's own curvature or the input common mode that each cell passes on, so its THD need not follow the transistors'.
+     - minor
+     - None in the model. It is used for THD against amplitude, which is too long for CI, and the records keep the transistors beside it: at 150 mVppd the model gives -47.45, -51.50, -50.19 and -47.76 dBc and the transistor schematic -47.66, -48.14, -50.78 and -47.29 dBc at the four corners, and at 300 mVppd -33.48, -34.01, -36.91 and -34.68 against -34.07, -34.54, -37.57 and -33.60 dBc (``doc/sweeps/thd_amplitude.csv`` and ``degeneration.csv``, make sweeps at commit 46d926d). The model is 3.4 dB optimistic at ss_1v14_m40 and 150 mVppd and within 1.1 dB elsewhere.
+     - thd row on the transistors at every corner; ``make sweeps``.
+
 
 Departures from the plan
 ------------------------

@@ -14,20 +14,9 @@ The filter is a first-order section P and three biquads B1, B2 and B3 in cascade
    integrator = 2 x gm_cell + split PMOS loads + dividers + cmfb_amp + 0.3 pF unit
 ```
 
-## Pins
-
-| pin | direction | function |
-|---|---|---|
-| inp, inn | input | differential input, common mode at vcm |
-| outp, outn | output | differential output, for a 500 fF load per side |
-| vcm | output | common-mode reference (0.60 V at tt_1v20_27, 0.71 V at ss_1v14_m40, 0.63 V at ss_1v14_85, 0.50 V at ff_1v26_85); the driver's common mode follows it |
-| code0 ... code4 | input | tuning code, static 1.2 V CMOS levels, code4 the MSB |
-| iref | input | 10 uA reference current into the pin |
-| vdd, vss | supply | 1.2 V +-5 %, ground |
-
 ## Results
 
-The figures come from the CI run of commit a1b16d5 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, 13 min 11 s on 8 cores). Every integrator of the filter is the drawn core, extracted by `make pex` and simulated in all seven positions. The bias, the DAC and the capacitor arrays are simulated from their schematics, so signoff's own table calls these rows schematic figures. Each bench found its own best code, which was 13, 17, 25 and 11 in the cutoff bench at the four corners. Offset and the mismatch rows use fixed-seed samples at tt_1v20_27. Noise is an estimate from `.noise`.
+The figures come from the sign-off run of commit aec3c95 (`signoff run` of signoff/integrator.toml and signoff/outgmc7.toml after `make layout pex`, signoff 1.6c, 13 min 30 s on 8 cores). Every integrator of the filter is the drawn core, extracted by `make pex` and simulated in all seven positions. The bias, the DAC and the capacitor arrays are simulated from their schematics, so signoff's own table calls these rows schematic figures. Each bench found its own best code, which was 13, 17, 25 and 11 in the cutoff bench at the four corners. Offset and the mismatch rows use fixed-seed samples at tt_1v20_27. Noise is an estimate from `.noise`. The model rows compare the Verilog-A model, fitted in the same run at the same corner and code, with the transistor filter.
 
 | row | limit | tt_1v20_27 | ss_1v14_m40 | ss_1v14_85 | ff_1v26_85 |
 |---|---|---|---|---|---|
@@ -46,34 +35,19 @@ The figures come from the CI run of commit a1b16d5 (`.ci/run` on a clean clone w
 | common-mode error under mismatch, worst of 30 samples (mV, project row) | at most 30 | 22.7 | | | |
 | THD under mismatch, worst of 10 samples (dBc, project row) | at most -40 | -46.79 | | | |
 | supply power (mW) | at most 8 | 7.18 | | | |
-| model cutoff agreement (%) | at most 2 | not built | not built | not built | not built |
+| model cutoff against the transistors' (%) | at most 2 | 0.45 | 0.16 | 0.38 | 0.71 |
 | stretch: THD, 300 mVppd at 5 MHz (dBc) | at most -40 | -34.22 | -34.65 | -37.62 | -33.52 |
-| stretch: dynamic range on the model (dB) | at least 50 | not built | | | |
+| stretch: dynamic range on the model (dB) | at least 50 | 51.78 | | | |
 
 The crossing rows run the cutoff, gain and cmfb benches at every combination of -40 and 85 C with 1.14 and 1.26 V at each corner. Over those 16 runs the cutoff lay between 49.25 and 50.46 MHz, the loaded gain was at least 28.00 dB, the phase margin at least 71.5 degrees and the common-mode step overshoot at most 18.8 %. The best codes spanned 5 (fast, -40 C, 1.26 V) to 25 (slow, 85 C, 1.14 V).
 
-The verdict of that run was SIGNOFF OPEN. Only the model row is open, and it stands in `signoff/pending` with the stretch rows, the model's planted fault, the make targets that are not built and the plan's design targets that the cell misses. The planted fault with swapped cmfb inputs, drawn into the layout as well as the schematic, was caught by the startup row (638.3 mV at ff_1v26_85). signoff/integrator.toml ended in SIGNOFF PASS in the same run: zero DRC errors, an LVS match, core_gain of 30.58, 29.73, 28.30 and 29.11 dB at the four corners, and the substrate-tie fault caught by LU.b in 35 places.
+The verdict of that run was SIGNOFF PASS for both configurations. Every row, binding or project, is met at every corner, and the stretch row at 300 mVppd is printed as missed. `signoff/pending` keeps that stretch row (three recorded attempts), three of the plan's design targets that the design misses (the Gm lag, the cell's HD3 at -40 C and the offset sigma of 6 mV) and a `tool:` row on signoff's netlist label. Both planted circuit faults were caught: the swapped cmfb inputs, drawn into the layout as well as the schematic, by the startup row (638.3 mV at ff_1v26_85), and B1's exchanged arrays by model_agreement (36.5 to 39.9 % at the four corners). signoff/integrator.toml ended in SIGNOFF PASS: zero DRC errors, an LVS match, core_gain of 30.58, 29.73, 28.30 and 29.11 dB at the four corners, and the substrate-tie fault caught by LU.b in 35 places.
 
-The cell itself, in the gain bench at the filter's code, has Gm of 0.86, 0.95, 0.96 and 0.76 mS, a Gm lag at 116 MHz of 3.08, 2.38, 2.73 and 3.49 degrees, and HD3 at 75 mV peak of -47.11, -47.42, -50.41 and -48.24 dBc at the four corners. At -40 C its HD3 falls below the plan's -47 dBc, to -44.48 dBc at ff_1v26_85 and 1.26 V (gain crossings, CI run of commit 2d10288), where the filter's THD is -45.06 dBc (signoff sim thd --at temp=-40 --at vdd=1.26, commit a600583, extracted core); the cell target stands in `signoff/pending`. The filter's passband gain is -1.01, -1.24, -1.42 and -1.22 dB and its DC delay 10.57, 10.17, 10.20 and 10.94 ns (cutoff and group-delay benches of the same run).
+The cell itself, in the gain bench at the filter's code, has Gm of 0.86, 0.95, 0.96 and 0.76 mS, a Gm lag at 116 MHz of 3.08, 2.38, 2.73 and 3.49 degrees, and HD3 at 75 mV peak of -47.11, -47.42, -50.41 and -48.24 dBc at the four corners. At -40 C its HD3 falls below the plan's -47 dBc, to -44.48 dBc at ff_1v26_85 and 1.26 V (gain crossings, CI run of commit 2d10288), where the filter's THD is -45.06 dBc (signoff sim thd --at temp=-40 --at vdd=1.26, commit a600583, extracted core); the cell target stands in `signoff/pending`. The filter's passband gain is -1.01, -1.24, -1.42 and -1.22 dB and its DC delay 10.57, 10.17, 10.20 and 10.94 ns on the transistors, and -1.04, -1.12, -1.39 and -1.27 dB and 10.57, 10.18, 10.19 and 10.93 ns on the model (model bench of the same run).
 
-## Drawn core
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated by `make datasheet` from this run and from the recorded sweeps in doc/sweeps/. It gives the pins, the operating conditions, every row with its minimum, typical and maximum over the corners, the passband gain and delay, area and power, the planted faults and what stays pending, with plots of the response, THD against amplitude, cutoff against code and the degeneration. doc/budget.md (`make budget`) splits the group-delay error, THD, noise and offset among the blocks.
 
-![integrator core](doc/integrator_layout.png)
-
-The integrator core is drawn by layout/integrator.py from the kit's PCells and is described in doc/layout.md. In the CI run above it covers 10484 um2 (integrator.area_um2), and Magic's extraction gives 1169 fF of wiring capacitance (integrator.wiring_fF). The filter simulates the extraction after layout/merge_fingers.py has merged Magic's single fingers into multi-finger devices, joined the rhigh pieces of each resistor and dropped the floating resistor bodies, which cuts the cost of a filter bench several times over.
-
-## Sign-off
-
-The project needs the sign-off command `signoff`, installed on the machine (`signoff help`). It runs every bench of `signoff/outgmc7.toml` at the four corners, with the mismatch samples the rows ask for, and holds each figure to the locked limits in `signoff/outgmc7.limits.toml`. `signoff/integrator.toml` signs off the drawn integrator core alone: the kit's DRC, LVS against its schematic, the extraction and the `core_gain` row on the extracted netlist at the four corners (doc/layout.md). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row, part and planted fault that is not finished.
-
-## Set-up and use
-
-ngspice 45 with OSDI, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` must be installed. On a fresh machine, these two commands run the main job (the function bench at the typical corner) and pass the tests:
-
-```
-python3 -m pip install numpy scipy matplotlib pytest gdstk && make layout pex && make sim BENCH=function CORNER=tt_1v20_27
-python3 -m pip install numpy scipy pytest && make test
-```
+## Make targets
 
 | target | action |
 |---|---|
@@ -81,15 +55,59 @@ python3 -m pip install numpy scipy pytest && make test
 | `make admittance` | runs the admittance bench on the extracted core at tt_1v20_27 through `signoff sim` and writes its node figures into ip/node_admittance.toml |
 | `make arrays` | regenerates the ip/cap_*.spice arrays with ip/cap_arrays.py from ip/node_admittance.toml |
 | `make sim BENCH=thd CORNER=ss_1v14_m40` | one bench at one corner through `signoff sim` |
+| `make model CORNER=tt_1v20_27` | the sign-off bench `model` at one corner: fits the Verilog-A model from one integrator in place at the filter's code, compiles it with OpenVAF, runs the model filter beside the transistors and copies the run to build/model/CORNER |
+| `make models` | the same at the four corners, four at a time |
+| `make sweeps` | `make models`, then on the model at the four corners the cutoff at every code (with the transistors at codes 0, the best code and 31), THD against amplitude from 50 to 400 mVppd, the magnitude and group delay, and on the transistor schematic THD against amplitude with and without the degeneration's signal control, into doc/sweeps/*.csv |
+| `make budget` | splits group delay and THD (model, four corners), noise (the transistor filter's .noise contributions) and offset (30 mismatch samples) among the blocks, against the plan's budgets, into doc/budget.md; it reads build/model from `make models` |
+| `make datasheet` | builds doc/datasheet.md and its plots in doc/plots/ from the sign-off run in build/signoff and the records in doc/sweeps |
 | `make degeneration` | THD at 150 and 300 mVppd at the four corners, for the design and for a copy whose triode gates are tied together (no signal control), as a table |
-| `make test` | the tests of the measurement code, the netlist rules and the finger merge |
-| `make signoff` | the whole sign-off |
+| `make test` | the tests of the measurement code, the model and its fit, the budget, sweeps and datasheet generators, the netlist rules and the finger merge |
+| `make signoff` | the whole sign-off of the filter |
 | `make layout` | draws the integrator core into build/layout/integrator.gds and redraws doc/integrator_layout.png |
 | `make drc`, `make lvs` | the kit's DRC and the LVS of the drawn core, through `signoff run signoff/integrator.toml --only` |
 | `make pex` | Magic's extraction of the core in build/extracted/integrator.spice, through `signoff extract`, and from it build/extracted/integrator_merged.spice (layout/merge_fingers.py), which both configurations simulate and sign off |
-| `make budget model sweeps datasheet` | not built yet; each fails with a message |
 
-CI runs `.ci/run`, which installs the Python packages, checks that ngspice, `signoff` and the kit are present, runs `make test`, draws and extracts the core (`make layout pex`), signs off signoff/integrator.toml and signoff/outgmc7.toml whole, prints `signoff/pending` and the run time of each bench, and fails on a verdict of FAIL or ERROR from either. The run above took 13 min 11 s on 8 cores.
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| inp, inn | input | differential input, common mode at vcm |
+| outp, outn | output | differential output, for a 500 fF load per side |
+| vcm | output | common-mode reference (0.60 V at tt_1v20_27, 0.71 V at ss_1v14_m40, 0.63 V at ss_1v14_85, 0.50 V at ff_1v26_85); the driver's common mode follows it |
+| code0 ... code4 | input | tuning code, static 1.2 V CMOS levels, code4 the MSB |
+| iref | input | 10 uA reference current into the pin |
+| vdd, vss | supply | 1.2 V +-5 %, ground |
+
+## Model
+
+model/integrator.va describes one integrator: (C + Cp) dv/dt = Gm(code) (f(va) + f(vb)) - go(code) v on each output, where va and vb are the two differential inputs, f(v) = v (1 + a3 v^2 + a5 v^4) is the cell's odd transfer, Gm passes through one excess pole whose time constant follows the code, and each output carries a white noise current. C is the array of the design table of ip/cap_arrays.py, scaled by the kit's MIM density at the corner, never the netlist's, so a slip in the arrays moves the transistors and not the model. The sections and the filter are SPICE subcircuits of it (model/first_order.spice, model/biquad.spice, model/outgmc7.spice).
+
+model/bench.py is the sign-off bench `model`. At the code that the transistor filter's search picks, model/fit.sp simulates the B3 node-1 integrator in place with its next stage, and a twin with held outputs. Gm, go, Cp, the input capacitance and the excess pole come from its admittance, the curvature from the twin's transfer curve over 400 mVppd, the noise current from the twin's output noise from 10 to 50 MHz, and the code laws of Gm, go and the pole from the twin at codes 0, 8, 16, 24 and 31. The bench prints model.fc_err_pct (the model's cutoff against the transistors' of the same run) and model.dr_db (300 mVppd over the model's integrated noise from 1 kHz to 100 MHz), and beside them the DC gain, DC delay and group-delay deviation of both. A failed fit or simulation exits non-zero. The planted fault b1_arrays_exchanged swaps B1's two arrays in ip/outgmc7.spice and must fail model_agreement.
+
+In the run above the model's cutoff lies 0.16 to 0.71 % from the transistors' at the best code, and its integrated noise is 273.2 uVrms against the transistors' 272.0 uVrms at tt_1v20_27. At codes 0 and 31 it lies -0.07 to +0.85 % from the transistors (doc/sweeps/cutoff_code.csv, `make sweeps` at commit 46d926d). Its THD at 150 mVppd is within 1.1 dB of the transistor schematic's except at ss_1v14_m40, where it is 3.4 dB lower, because its curvature is the held cell's alone (doc/design_review.rst, finding 31).
+
+## Drawn core
+
+![integrator core](doc/integrator_layout.png)
+
+The integrator core is drawn by layout/integrator.py from the kit's PCells and is described in doc/layout.md. In the sign-off run above it covers 10484 um2 (integrator.area_um2), and Magic's extraction gives 1169 fF of wiring capacitance (integrator.wiring_fF). The filter simulates the extraction after layout/merge_fingers.py has merged Magic's single fingers into multi-finger devices, joined the rhigh pieces of each resistor and dropped the floating resistor bodies, which cuts the cost of a filter bench several times over.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, installed on the machine (`signoff help`). It runs every bench of `signoff/outgmc7.toml` at the four corners, with the mismatch samples the rows ask for, and holds each figure to the locked limits in `signoff/outgmc7.limits.toml`. `signoff/integrator.toml` signs off the drawn integrator core alone: the kit's DRC, LVS against its schematic, the extraction and the `core_gain` row on the extracted netlist at the four corners (doc/layout.md). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row, part and planted fault that is not finished.
+
+## Set-up and use
+
+ngspice 45 with OSDI, OpenVAF, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` must be installed. On a fresh machine, these two commands run the main job (the function bench at the typical corner) and pass the tests:
+
+```
+python3 -m pip install numpy scipy matplotlib pytest gdstk && make layout pex && make sim BENCH=function CORNER=tt_1v20_27
+python3 -m pip install numpy scipy pytest && make test
+```
+
+The make targets are listed above.
+
+CI runs `.ci/run`, which installs the Python packages, checks that ngspice, OpenVAF, `signoff` and the kit are present, runs `make test`, draws and extracts the core (`make layout pex`), signs off signoff/integrator.toml and signoff/outgmc7.toml whole, prints `signoff/pending` and the run time of each bench, and fails on a verdict of FAIL or ERROR from either. A CI run takes about 15 minutes on 8 cores, of which the model bench takes about 2.5 minutes a corner.
 
 ## Layout of the repository
 
@@ -98,11 +116,12 @@ CI runs `.ci/run`, which installs the Python packages, checks that ngspice, `sig
 | ip/ | one hand-written SPICE subcircuit per block; the cap_*.spice arrays are generated by ip/cap_arrays.py from the node figures in ip/node_admittance.toml |
 | layout/ | the gdstk script that draws the integrator core from the kit's PCells, and the finger merge of its extraction |
 | benches/ | the ngspice decks of the sign-off rows; include/ holds the filter fixture, the code search and a bias copy for a section measured beside the filter; degeneration.py is the comparison without the signal control |
+| model/ | the Verilog-A integrator, the model filter and its fixture, the fit deck and the model bench, the model decks, and the sweep and budget generators |
 | meas/ | the raw-file reader, THD from an FFT and group delay from AC phase |
 | tables/ | the gm/ID table generator |
-| tests/ | tests of meas/, of the capacitor design, of the netlist rules, of the degeneration control cases and of the finger merge; cases/ holds their inputs, faults/ the planted faults |
+| tests/ | tests of meas/, of the model and its fit, of the generators, of the capacitor design, of the netlist rules, of the degeneration control cases and of the finger merge; cases/ holds their inputs, faults/ the planted faults |
 | signoff/ | the configurations of the filter and of the drawn core, the locked limits and the pending list |
-| doc/ | the design review, the design failures and the drawn core |
+| doc/ | the datasheet and its plots (generated), the budget (generated), the recorded sweeps in sweeps/ (generated), the design review, the design failures and the drawn core |
 
 ## Netlist conventions
 
