@@ -514,6 +514,17 @@ def signoff_thd(path):
     return values
 
 
+def signoff_source(run):
+    """The sign-off run named by its folder and by the commit recorded beside it, if any."""
+    shown = run.resolve()
+    shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
+    commit_file = run / "commit"
+    commit = commit_file.read_text().strip() if commit_file.is_file() else ""
+    if commit:
+        return f"the sign-off run of commit {commit} ({shown}/spec/values.csv)"
+    return f"the sign-off run in {shown}, which records no commit"
+
+
 # document
 
 def table(header, rows):
@@ -686,8 +697,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--models", default=str(ROOT / "build" / "model"))
     parser.add_argument("--work", default=str(ROOT / "build" / "budget"))
-    parser.add_argument("--signoff-values", default="/work/ci/build/signoff/outgmc7/spec/values.csv")
-    parser.add_argument("--signoff-commit", default="e7e2743")
+    parser.add_argument("--signoff-run", default=str(ROOT / "build" / "signoff" / "outgmc7"),
+                        help="a whole sign-off run of signoff/outgmc7.toml, for the transistors' THD")
     parser.add_argument("--out", default=str(ROOT / "doc" / "budget.md"))
     args = parser.parse_args(argv)
     start = time.monotonic()
@@ -704,8 +715,8 @@ def main(argv=None):
             arrays, gd, thd = {}, {}, {}
             errors["group delay"] = errors["thd"] = str(error)
     try:
-        sign_thd = {"values": signoff_thd(args.signoff_values),
-                    "source": f"the sign-off run of commit {args.signoff_commit} ({args.signoff_values})"}
+        sign_thd = {"values": signoff_thd(Path(args.signoff_run) / "spec" / "values.csv"),
+                    "source": signoff_source(Path(args.signoff_run))}
     except BudgetError as error:
         sign_thd = {"values": {}, "source": f"no sign-off run ({error})"}
         errors["thd transistors"] = str(error)

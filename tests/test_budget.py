@@ -220,3 +220,21 @@ def test_worst_corner_is_picked_in_both_orders():
                                None, None, {})
         assert "1.70 % (b, worst of 2)" in text
         assert "missing" in text
+
+
+def test_signoff_source_names_the_recorded_commit(tmp_path):
+    run = tmp_path / "outgmc7"
+    run.mkdir()
+    assert "records no commit" in budget.signoff_source(run)
+    (run / "commit").write_text("abc1234\n")
+    assert budget.signoff_source(run).startswith("the sign-off run of commit abc1234 (")
+
+
+def test_signoff_thd_needs_a_thd_row(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nthd,tt_1v20_27,-47.8,dBc,schematic\n"
+                      "thd,ff_1v26_85,-47.21,dBc,schematic\n")
+    assert budget.signoff_thd(values) == {"tt_1v20_27": -47.8, "ff_1v26_85": -47.21}
+    values.write_text("row,where,value,unit,netlist\ncutoff,tt_1v20_27,50.08,MHz,schematic\n")
+    with pytest.raises(BudgetError):
+        budget.signoff_thd(values)
