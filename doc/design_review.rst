@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification, and the faults found were fixed in the plan before the first transistor cut. A second reading of the plan added two cases. The table keeps every failing case with its severity, its fix and the run that covers it. Figures named here come from the CI sign-off run that README.md names, with the drawn core extracted in every integrator and the other blocks on their schematic, unless a row names another run: ``signoff sim`` runs at the corner stated, or scratch decks of one cell or of the whole filter that are not committed. Runs marked as later do not exist yet and are listed in ``signoff/pending``.
+The plan was reviewed before design work against the specification, and the faults found were fixed in the plan before the first transistor cut. A second reading of the plan added two cases. The table keeps every failing case with its severity, its fix and the run that covers it. Figures named here come from the sign-off run that README.md names, with the drawn core extracted in every integrator and the other blocks on their schematic, unless a row names another run: ``signoff sim`` runs at the corner stated, or scratch decks of one cell or of the whole filter that are not committed. Runs marked as later do not exist yet and are listed in ``signoff/pending``.
 
 Findings
 --------
