@@ -52,17 +52,17 @@ pex:
 	$(PYTHON) layout/merge_fingers.py build/extracted/integrator.spice build/extracted/integrator_merged.spice
 
 # the fit and the agreement run at one corner; make sweeps and make budget read build/model/CORNER
+keep_model = rm -rf build/model/$(1) && mkdir -p build/model/$(1) && \
+	cp $(MODEL_RUN)/$(1)/*.raw $(MODEL_RUN)/$(1)/*.txt $(MODEL_RUN)/$(1)/*.log \
+	$(MODEL_RUN)/$(1)/model_params.spice $(MODEL_RUN)/$(1)/integrator.osdi build/model/$(1)/
+
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
-	rm -rf build/model/$(CORNER) && mkdir -p build/model/$(CORNER)
-	cp $(MODEL_RUN)/$(CORNER)/*.raw $(MODEL_RUN)/$(CORNER)/*.txt $(MODEL_RUN)/$(CORNER)/*.log \
-		$(MODEL_RUN)/$(CORNER)/model_params.spice $(MODEL_RUN)/$(CORNER)/integrator.osdi build/model/$(CORNER)/
+	$(call keep_model,$(CORNER))
 
 models:
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 4
-	$(foreach corner,$(CORNERS),rm -rf build/model/$(corner) && mkdir -p build/model/$(corner) && \
-		cp $(MODEL_RUN)/$(corner)/*.raw $(MODEL_RUN)/$(corner)/*.txt $(MODEL_RUN)/$(corner)/*.log \
-		$(MODEL_RUN)/$(corner)/model_params.spice $(MODEL_RUN)/$(corner)/integrator.osdi build/model/$(corner)/ &&) true
+	$(foreach corner,$(CORNERS),$(call keep_model,$(corner)) &&) true
 
 # model sweeps at the four corners, then the transistor THD sweep on two cores (about 11 minutes)
 sweeps: models
