@@ -166,4 +166,5 @@ These entries of signoff/pending are not finished, each with its best figures.
 | `gm_phase_target` | design target, unmet: Gm lag 3.08, 2.38, 2.73 and 3.49 degrees at 116 MHz at the four corners (gain bench, sign-off run of commit 749ed65, extracted core) against 2.2 degrees; the array predistortion takes it up |
 | `cell_hd3_target` | design target, unmet at -40 C: cell HD3 at 75 mV peak -44.48, -44.92, -45.82, -46.28 and -46.92 dBc at ff_1v26_85 temp=-40 vdd=1.26, ff_1v26_85 temp=-40 vdd=1.14, tt_1v20_27 temp=-40 vdd=1.26, tt_1v20_27 temp=-40 vdd=1.14 and ss temp=-40 vdd=1.26 against the plan's -47 dBc; -47.11 to -50.41 dBc at the four corners (gain bench, CI run of commit 2d10288, extracted core). The filter's THD at ff_1v26_85 temp=-40 vdd=1.26 is -45.06 dBc against the row's -40 dBc (signoff sim thd --at temp=-40 --at vdd=1.26, commit a600583, extracted core) |
 | `offset_target` | design target, unmet: output offset sigma 7.23 mV over 30 samples at tt_1v20_27 against the plan's 6 mV (limit 12 mV); each section adds 4.5 to 5.3 mV input-referred against the plan's 1.5 mV (doc/budget.md, make budget at commit 4bff850, extracted core) |
+| `gd_ratio_allocation` | design allocation, unmet: the array quantization and node-parasitic steps add +0.00, +1.10, +0.86 and +0.66 % of group-delay deviation at tt_1v20_27, ss_1v14_m40, ss_1v14_85 and ff_1v26_85 against the plan's 0.5 % for code and capacitor ratios; the whole deviation is 0.42 to 1.75 % on the model against the plan's 3 % (doc/budget.md, make budget at commit 4bff850, model) |
 | `netlist_label` | tool: signoff labels every row of signoff/outgmc7.toml "met on the schematic" (table.md, values.csv), although the run folders' cells.spice hold the merged extracted integrator at all seven positions; only the bias, the DAC and the arrays are schematic. README.md and doc/datasheet.md state which netlist each row used |
