@@ -190,7 +190,7 @@ def dynamic_range_db(vn_uvrms, full_scale_vppd=FULL_SCALE_VPPD):
 def fit(figures, curve, spectrum, code_ref):
     """Model parameters of one corner from the fit run's figures and curves."""
     gm_ref = figures["gm_ms"] * 1e-3
-    g1, a3, a5 = fit_curvature(*curve)
+    _, a3, a5 = fit_curvature(*curve)
 
     # the twin's gm, pole and conductance across the codes set the shape of each code law
     def law(name, reference, convert=float):
@@ -203,8 +203,7 @@ def fit(figures, curve, spectrum, code_ref):
     # the twin's differential current carries both sides' noise, and the model's two
     # output sources are independent
     in2 = white_level(*spectrum) / 2
-    unit = cap_arrays.square_side(cap_arrays.UNIT)
-    unit = round(unit, 3)
+    unit = unit_side()
     unit_design = cap_arrays.DENSITY * unit ** 2 + cap_arrays.FRINGE * 4 * unit
     return {"gm_ref": gm_ref, "code_ref": code_ref, "gm_slope": slope, "gm_bend": bend,
             "go": figures["go_us"] * 1e-6, "go_slope": go_slope, "go_bend": go_bend,
@@ -213,7 +212,12 @@ def fit(figures, curve, spectrum, code_ref):
             "tp_bend": tp_bend,
             "a3": a3, "a5": a5, "in2": in2,
             "cap_scale": figures["c_unit_ff"] * 1e-15 / unit_design,
-            "vcm": figures["vcm_v"], "twin_gm": g1}
+            "vcm": figures["vcm_v"]}
+
+
+def unit_side():
+    """Side in um of the arrays' unit capacitor, as ip/cap_arrays.py writes it in the netlists."""
+    return round(cap_arrays.square_side(cap_arrays.UNIT), 3)
 
 
 def capacitors(scale):
@@ -301,8 +305,8 @@ def compile_model(folder):
 
 def run(folder, header, netlist, project, source, temp):
     folder = Path(folder)
-    fit_deck = deck(ROOT / "model" / "fit.sp", folder / "fit.sp", {"ROOT": project},
-                    includes=(header, netlist))
+    fit_deck = deck(ROOT / "model" / "fit.sp", folder / "fit.sp",
+                    {"ROOT": project, "UNIT_SIDE": f"{unit_side():.3f}u"}, includes=(header, netlist))
     figures = parse_figures(ngspice(folder, fit_deck, "fit.log"))
     require(figures, NEEDED)
     code = int(round(figures["code"]))

@@ -45,7 +45,7 @@ Hn ihn 0 vhn 1
 
 * one unit capacitor of the arrays, for the kit's capacitance at this corner
 Vunit unit 0 dc 0 ac 0
-Xunit unit 0 cap_cmim w=8.112u l=8.112u
+Xunit unit 0 cap_cmim w=$UNIT_SIDE l=$UNIT_SIDE
 
 .include $ROOT/benches/include/search.spice
 

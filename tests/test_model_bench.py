@@ -178,3 +178,8 @@ def test_corner_temperatures_come_from_the_limits():
     assert bench.corner_temperature("ff_1v26_85") == 85
     with pytest.raises(FitError):
         bench.corner_temperature("nokit_corner")
+
+
+def test_unit_side_is_the_one_in_the_committed_arrays():
+    text = (bench.ROOT / "ip" / "cap_b1_1.spice").read_text()
+    assert f"cap_cmim w={bench.unit_side():.3f}u l={bench.unit_side():.3f}u" in text
