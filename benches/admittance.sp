@@ -33,9 +33,9 @@ Vqn m1n n1n dc 0
 * bias lines of the copy beside the filter's
 op
 echo "vsdc_v = $&v(vsdc_m)"
-echo "vsdc_filter_v = $&v(xdut.vsdc)"
+echo "vsdc_filter_v = $&v(vsdc)"
 echo "vtail_v = $&v(vtail_m)"
-echo "vtail_filter_v = $&v(xdut.vtail)"
+echo "vtail_filter_v = $&v(vtail)"
 
 * two runs at each frequency, the input driven and then a differential current into
 * the outputs. together they give gm and the node admittance exactly, whatever the

@@ -60,11 +60,11 @@ echo "tail_b3_2_b_sp_v = $&v(xdut.xb3.xi2.xgb_sp)"
 echo "tail_b3_2_b_sn_v = $&v(xdut.xb3.xi2.xgb_sn)"
 
 * bias lines and the drain-source voltage of every bias stack device, with its saturation voltage
-echo "vsdc_v = $&v(xdut.vsdc)"
-echo "vcas_v = $&v(xdut.vcas)"
-echo "vbp_v = $&v(xdut.vbp)"
-echo "vtail_v = $&v(xdut.vtail)"
-echo "vbn_v = $&v(xdut.vbn)"
+echo "vsdc_v = $&v(vsdc)"
+echo "vcas_v = $&v(vcas)"
+echo "vbp_v = $&v(vbp)"
+echo "vtail_v = $&v(vtail)"
+echo "vbn_v = $&v(vbn)"
 echo "xpd_vds_v = $&@n.xdut.xbias.xpd.nsg13_lv_pmos[vds]"
 echo "xpd_vdsat_v = $&@n.xdut.xbias.xpd.nsg13_lv_pmos[vdss]"
 echo "xpt_vds_v = $&@n.xdut.xbias.xpt.nsg13_lv_pmos[vds]"

@@ -53,9 +53,9 @@ alter vsn acmag = 0
 op
 echo "vcm_v = $&v(vcm_m)"
 echo "vsdc_v = $&v(vsdc_m)"
-echo "vsdc_filter_v = $&v(xdut.vsdc)"
+echo "vsdc_filter_v = $&v(vsdc)"
 echo "vtail_v = $&v(vtail_m)"
-echo "vtail_filter_v = $&v(xdut.vtail)"
+echo "vtail_filter_v = $&v(vtail)"
 alter vhp dc = $&v(n1p)
 alter vhn dc = $&v(n1n)
 

@@ -1,5 +1,8 @@
 * outgmc7: 50 MHz seventh-order linear-phase gm-C low-pass filter, P B1 B2 B3
 .subckt outgmc7 inp inn outp outn vcm code0 code1 code2 code3 code4 iref vdd vss
++ vtail vcas vbp vbn vsdc
+
+* the gate lines are brought out so that the tuning master runs on the filter's own bias
 
 * tuning and bias; the dac sinks the load-line current from the bias diode on vbp
 XDAC iref code0 code1 code2 code3 code4 vbp vdd vss tune_dac

@@ -1,6 +1,6 @@
 * filter fixture: dut, supply, reference, code pins and sampler loads
 * the stimulus goes between sp, sn and cm; cm follows the dut's vcm pin
-Xdut inp inn outp outn vcm c0 c1 c2 c3 c4 iref vdd 0 outgmc7
+Xdut inp inn outp outn vcm c0 c1 c2 c3 c4 iref vdd 0 vtail vcas vbp vbn vsdc outgmc7
 Vdd vdd 0 {vdd}
 
 * reference: 10 uA with 1 Mohm in parallel
