@@ -1,4 +1,4 @@
-"""layout/merge_fingers.py: parallel fingers merged, floating resistor bodies dropped."""
+"""layout/merge_fingers.py: parallel fingers merged, floating resistor bodies removed."""
 
 import importlib.util
 import subprocess
@@ -26,7 +26,7 @@ def devices(text):
 
 
 def test_fingers_of_one_device_merge_in_either_orientation():
-    text, fingers, count, bodies, dropped = merge_fingers.merge(CASE.read_text())
+    text, fingers, count, bodies, dropped, moved = merge_fingers.merge(CASE.read_text())
     found = devices(text)
     assert (fingers, count) == (5, 4)
     nodes, params = found["X0"]
@@ -43,10 +43,11 @@ def test_other_length_and_kind_stay_apart():
     assert found["X2"][1]["ng"] == "1" and found["X3"][0][4] == "sg13_lv_pmos"
 
 
-def test_floating_bodies_go_with_their_capacitors():
-    text, _, _, bodies, dropped = merge_fingers.merge(CASE.read_text())
-    assert bodies == 1 and dropped == pytest.approx(5e-15)
+def test_floating_bodies_go_and_their_signal_capacitance_stays_on_vss():
+    text, _, _, bodies, dropped, moved = merge_fingers.merge(CASE.read_text())
+    assert bodies == 1 and dropped == pytest.approx(3e-15) and moved == pytest.approx(2e-15)
     assert "net_5_6" not in text and "Rfloat" not in text
+    assert "Cw1 a vss 2e-15" in text and "Cw2 " not in text
     assert "Cw0 a b 1e-15" in text and "X4 a net_3_4 vss rhigh" in text
 
 
