@@ -1,10 +1,11 @@
 // integrator: behavioural model of one outgmc7 integrator, two summed gm inputs on one
-// output pair, referred to the common-mode node ref
+// output pair, referred to the common-mode node ref. The voltage of ctl against ref adds to
+// the code, so that a tuning loop can move it during a transient; tie ctl to ref for a fixed code.
 `include "disciplines.vams"
 
-module integrator(ap, an, bp, bn, outp, outn, ref);
-inout ap, an, bp, bn, outp, outn, ref;
-electrical ap, an, bp, bn, outp, outn, ref;
+module integrator(ap, an, bp, bn, outp, outn, ref, ctl);
+inout ap, an, bp, bn, outp, outn, ref, ctl;
+electrical ap, an, bp, bn, outp, outn, ref, ctl;
 electrical x;
 
 // array on each output, and the tuning code
@@ -45,7 +46,7 @@ endfunction
 analog begin
     // the installed OpenVAF miscompiled these laws nested as 1 + dc (slope + dc bend), and a
     // two-integrator loop lost half its gain; the expanded form compiles right (tests/test_model_va.py)
-    dc = code - code_ref;
+    dc = code + V(ctl, ref) - code_ref;
     dc2 = dc * dc;
     gm = gm_ref * (1 + gm_slope * dc + gm_bend * dc2);
     gout = go * (1 + go_slope * dc + go_bend * dc2);

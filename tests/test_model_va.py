@@ -42,7 +42,7 @@ def run(tmp_path, body, control):
 
 
 def test_dc_gain_unity_frequency_and_pole(tmp_path):
-    body = "Vin a 0 dc 0 ac 1\nN1 a 0 0 0 op on 0 gmc c=2p code=13"
+    body = "Vin a 0 dc 0 ac 1\nN1 a 0 0 0 op on 0 0 gmc c=2p code=13"
     control = """ac lin 3 1k 100meg 1g
 let h = v(op) - v(on)
 let a0 = mag(h[0])
@@ -63,7 +63,7 @@ echo "ph100 = $&ph100"
 
 
 def test_code_laws(tmp_path):
-    body = "Vin a 0 dc 0 ac 1\nN1 a 0 0 0 op on 0 gmc c=2p code=31"
+    body = "Vin a 0 dc 0 ac 1\nN1 a 0 0 0 op on 0 0 gmc c=2p code=31"
     control = """ac lin 1 1k 1k
 let a0 = mag(v(op) - v(on))
 echo "a0 = $&a0"
@@ -84,7 +84,7 @@ echo "ph = $&ph"
 
 def test_transfer_curvature_and_both_inputs(tmp_path):
     # 0.1 V on a and 0.05 V on b add through f, each with its own curvature
-    body = "Va a 0 dc 0.1\nVb b 0 dc 0.05\nN1 a 0 b 0 op on 0 gmc c=2p code=13"
+    body = "Va a 0 dc 0.1\nVb b 0 dc 0.05\nN1 a 0 b 0 op on 0 0 gmc c=2p code=13"
     control = """op
 let vd = v(op) - v(on)
 echo "vd = $&vd"
@@ -99,7 +99,7 @@ echo "vd = $&vd"
 
 def test_output_noise(tmp_path):
     # white current on each output: differential noise is sqrt(2 in2) / go at low frequency
-    body = "Vin a 0 dc 0 ac 1\nN1 a 0 0 0 op on 0 gmc c=2p code=13"
+    body = "Vin a 0 dc 0 ac 1\nN1 a 0 0 0 op on 0 0 gmc c=2p code=13"
     control = """noise v(op,on) vin lin 2 1k 2k
 setplot previous
 let s = onoise_spectrum[0]
@@ -112,8 +112,8 @@ echo "s = $&s"
 def test_two_integrator_loop(tmp_path):
     # a biquad with every code law in use, against its node equations
     body = ("Vin a 0 dc 0 ac 1\n"
-            "N1 a 0 v2n v2p v1p v1n 0 gmc c=1p code=20\n"
-            "N2 v1p v1n v2n v2p v2p v2n 0 gmc c=2p code=20")
+            "N1 a 0 v2n v2p v1p v1n 0 0 gmc c=1p code=20\n"
+            "N2 v1p v1n v2n v2p v2p v2n 0 0 gmc c=2p code=20")
     control = """ac lin 1 100meg 100meg
 let h = v(v2p) - v(v2n)
 let m = mag(h)
@@ -134,3 +134,25 @@ echo "ph = $&ph"
     h = k * drive / (y1 + drive * k)
     assert figures["m"] == pytest.approx(abs(h), rel=1e-3)
     assert figures["ph"] == pytest.approx(math.degrees(math.atan2(h.imag, h.real)), abs=0.05)
+
+
+def test_control_voltage_adds_to_the_code(tmp_path):
+    # code 13 with 18 V on ctl against ref must equal code 31, both signs of the law in use
+    body = ("Vin a 0 dc 0 ac 1\nVref r 0 dc 0.6\nVctl c r dc 18\n"
+            "N1 a 0 0 0 op on r c gmc c=2p code=13")
+    control = """ac lin 1 1k 1k
+let a0 = mag(v(op) - v(on))
+echo "a0 = $&a0"
+ac lin 1 1g 1g
+let ph = 180 / pi * cph(v(op) - v(on))
+echo "ph = $&ph"
+"""
+    figures = run(tmp_path, body, control)
+    d = 31 - 13
+    gm = GM * (1 + 0.02 * d - 1e-4 * d * d)
+    go = GO * (1 + 0.01 * d + 2e-4 * d * d)
+    tp = TP * (1 - 0.01 * d + 1e-4 * d * d)
+    assert figures["a0"] == pytest.approx(2 * gm / go, rel=1e-3)
+    w = 2 * math.pi * 1e9
+    h = 2 * gm / (go + 1j * w * (C + CP)) / (1 + 1j * w * tp)
+    assert figures["ph"] == pytest.approx(math.degrees(math.atan2(h.imag, h.real)), abs=0.01)
