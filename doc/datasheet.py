@@ -28,6 +28,8 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FIGURE_NAME = re.compile(r"^\s*[A-Za-z][A-Za-z0-9_]*\s*=")
 PLOT_SIZE = (6.4, 4.0)
 PLOT_DPI = 100
+PASSBAND_HZ = 60e6
+EXTRACTED = "extracted core"
 
 # columns of the sweep files: key columns must hold a value, measured ones may be empty
 SWEEPS = {
@@ -456,53 +458,70 @@ def corner_colors(corner_names):
 
 
 def plot_response(sweep, corner_names, path):
+    # the passband on linear axes, one curve per corner from the extracted core
     figure, (magnitude, delay) = plt.subplots(2, 1, figsize=PLOT_SIZE, sharex=True)
     colors = corner_colors(corner_names)
     any_miss = False
     for corner in corner_names:
-        for source, style in (("extracted core", "-"), ("model", "--")):
-            for axes, key in ((magnitude, "mag_db"), (delay, "gd_ns")):
-                x, y, missed = series(sweep["rows"], "freq_hz", key, corner=corner, source=source)
-                if not x:
-                    continue
-                label = f"{corner}, {source}" if axes is magnitude else None
-                axes.semilogx(x, y, style, color=colors[corner], linewidth=1, label=label)
-                mark_misses(axes, missed, colors[corner])
-                any_miss = any_miss or bool(missed)
-    magnitude.set_ylabel("magnitude (dB)")
-    magnitude.set_ylim(-60, 5)
+        for axes, key in ((magnitude, "mag_db"), (delay, "gd_ns")):
+            x, y, missed = series(sweep["rows"], "freq_hz", key, corner=corner, source=EXTRACTED)
+            inside = [(f / 1e6, value) for f, value in zip(x, y) if f <= PASSBAND_HZ]
+            if not inside:
+                continue
+            label = corner if axes is magnitude else None
+            axes.plot(*zip(*inside), "-", color=colors[corner], linewidth=1.2, label=label)
+            mark_misses(axes, [f / 1e6 for f in missed], colors[corner])
+            any_miss = any_miss or bool(missed)
+    magnitude.set_ylabel("gain against DC (dB)")
     delay.set_ylabel("group delay (ns)")
-    delay.set_xlabel("frequency (Hz)")
-    passband = [row["gd_ns"] for row in sweep["rows"]
-                if row["gd_ns"] is not None and row["freq_hz"] <= 60e6]
-    if passband:
-        delay.set_ylim(0, 1.5 * max(passband))
+    delay.set_xlabel("frequency (MHz)")
+    delay.set_xlim(0, PASSBAND_HZ / 1e6)
     for axes in (magnitude, delay):
-        axes.grid(True, which="both", linewidth=0.3)
-    magnitude.legend(fontsize=6, ncol=2, loc="lower left")
+        axes.grid(True, linewidth=0.3)
+    magnitude.legend(fontsize=7, ncol=2, loc="lower left")
+    finish(figure, path, any_miss)
+
+
+def plot_pair(sweep, corner_names, limit, path, first, second, ylabel, difference_label):
+    """Two curves of each corner against amplitude; the second hollow, and their difference below.
+
+    first and second are (filter, key, name); the hollow markers keep the second curve visible
+    where it lies on the first.
+    """
+    figure, (axes, gap) = plt.subplots(2, 1, figsize=PLOT_SIZE, sharex=True,
+                                       gridspec_kw={"height_ratios": [3, 1]})
+    colors = corner_colors(corner_names)
+    any_miss = False
+    for corner in corner_names:
+        curves = []
+        for (match, key, name), style in ((first, {"marker": "o", "linestyle": "-", "markersize": 3}),
+                                          (second, {"marker": "s", "linestyle": "--", "markersize": 6,
+                                                    "markerfacecolor": "none"})):
+            x, y, missed = series(sweep["rows"], "amplitude_mvppd", key, corner=corner, **match)
+            curves.append(dict(zip(x, y)))
+            if not x:
+                continue
+            axes.plot(x, y, color=colors[corner], linewidth=1, label=f"{corner}, {name}", **style)
+            mark_misses(axes, missed, colors[corner])
+            any_miss = any_miss or bool(missed)
+        common = sorted(set(curves[0]) & set(curves[1]))
+        differences = [curves[0][a] - curves[1][a] for a in common]
+        if common:
+            gap.plot(common, differences, "o-", color=colors[corner], markersize=3, linewidth=1)
+    if limit is not None:
+        axes.axhline(limit, color="gray", linestyle=":", linewidth=1, label="THD limit")
+    axes.set_ylabel(ylabel)
+    gap.set_ylabel(difference_label, fontsize=8)
+    gap.set_xlabel("input amplitude (mVppd)")
+    for each in (axes, gap):
+        each.grid(True, linewidth=0.3)
+    axes.legend(fontsize=6, ncol=2)
     finish(figure, path, any_miss)
 
 
 def plot_thd(sweep, corner_names, limit, path):
-    figure, axes = plt.subplots(figsize=PLOT_SIZE)
-    colors = corner_colors(corner_names)
-    any_miss = False
-    for corner in corner_names:
-        for key, style, name in (("thd_dbc", "o-", "THD"), ("hd3_dbc", "s--", "HD3")):
-            x, y, missed = series(sweep["rows"], "amplitude_mvppd", key, corner=corner)
-            if not x:
-                continue
-            axes.plot(x, y, style, color=colors[corner], markersize=3, linewidth=1,
-                      label=f"{corner}, {name}")
-            mark_misses(axes, missed, colors[corner])
-            any_miss = any_miss or bool(missed)
-    if limit is not None:
-        axes.axhline(limit, color="gray", linestyle=":", linewidth=1, label="THD limit")
-    axes.set_xlabel("input amplitude (mVppd)")
-    axes.set_ylabel("distortion at 5 MHz (dBc)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=6, ncol=2)
-    finish(figure, path, any_miss)
+    plot_pair(sweep, corner_names, limit, path, ({}, "thd_dbc", "THD"), ({}, "hd3_dbc", "HD3"),
+              "distortion at 5 MHz (dBc)", "THD - HD3 (dB)")
 
 
 def plot_cutoff(sweep, corner_names, path):
@@ -532,25 +551,9 @@ def plot_cutoff(sweep, corner_names, path):
 
 
 def plot_degeneration(sweep, corner_names, limit, path):
-    figure, axes = plt.subplots(figsize=PLOT_SIZE)
-    colors = corner_colors(corner_names)
-    any_miss = False
-    for corner in corner_names:
-        for case, style in (("design", "o-"), ("tied gates", "s--")):
-            x, y, missed = series(sweep["rows"], "amplitude_mvppd", "thd_dbc", corner=corner, case=case)
-            if not x:
-                continue
-            axes.plot(x, y, style, color=colors[corner], markersize=3, linewidth=1,
-                      label=f"{corner}, {case}")
-            mark_misses(axes, missed, colors[corner])
-            any_miss = any_miss or bool(missed)
-    if limit is not None:
-        axes.axhline(limit, color="gray", linestyle=":", linewidth=1, label="THD limit")
-    axes.set_xlabel("input amplitude (mVppd)")
-    axes.set_ylabel("THD at 5 MHz (dBc)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=6, ncol=2)
-    finish(figure, path, any_miss)
+    plot_pair(sweep, corner_names, limit, path, ({"case": "design"}, "thd_dbc", "design"),
+              ({"case": "tied gates"}, "thd_dbc", "tied gates"), "THD at 5 MHz (dBc)",
+              "design - tied (dB)")
 
 
 # document sections
@@ -558,9 +561,11 @@ def plot_degeneration(sweep, corner_names, limit, path):
 def sweep_note(sweep, sources):
     # one entry for runs that differ only in their corner
     runs = sorted({re.sub(r"/(tt|ss|ff|sf|fs)_\w+", "/CORNER", row["run"]) for row in sweep["rows"]})
-    return (f"The data are from the {' and the '.join(sources)}, taken from "
-            f"{shown(sweep['path'])} (`make sweeps`, runs {', '.join(f'`{run}`' for run in runs)}), "
-            f"whose header comment reads \"{sweep['comment']}\".")
+    named = f"the run `{runs[0]}`" if len(runs) == 1 else f"the runs {', '.join(f'`{run}`' for run in runs)}"
+    # the header comment opens with the generator's name, which the run already gives
+    detail = sweep["comment"].split("; ", 1)[-1]
+    return (f"The data are from the {' and the '.join(sources)}, written to {shown(sweep['path'])} "
+            f"by {named}: {detail}.")
 
 
 def miss_table(sweep, kind):

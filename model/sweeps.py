@@ -177,9 +177,8 @@ def sweep_corner(corner, model_folder, work, run):
     folder.mkdir(parents=True, exist_ok=True)
     rows = {"cutoff_code.csv": [], "thd_amplitude.csv": [], "response.csv": []}
     failures = []
-    shown = Path(model_folder).resolve()
-    shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
-    transistor_run = f"make models, read from {shown} by {run}"
+    # every row names the one run that wrote the file; NOTES say where its transistor rows come from
+    transistor_run = run
 
     try:
         params, osdi, best = parameter_file(model_folder)
@@ -272,7 +271,6 @@ def sweep_corner(corner, model_folder, work, run):
 
 def sweep_degeneration(corners, amplitudes, work, jobs, run):
     cases = {"design": Path(work) / "design", "tied gates": Path(work) / "tied"}
-    copies = {"design": "a copy of the project", "tied gates": "a copy with sdcn tied to sdcp"}
     rows, failures = [], []
     for case, project in cases.items():
         figures = {}
@@ -289,7 +287,7 @@ def sweep_degeneration(corners, amplitudes, work, jobs, run):
             degeneration.simulate_amplitudes(project, corners, amplitudes, jobs, out)
             figures, missing = degeneration.read_amplitudes(out, corners, amplitudes)
             failures += [f"{case}: thd at {item}" for item in missing]
-        case_run = f"signoff sim {degeneration.CONFIG} thd --schematic --at amp=... in {copies[case]}, from {run}"
+        case_run = run
         for corner in corners:
             for mvppd in amplitudes:
                 thd, code = figures.get((corner, mvppd), (None, None))
