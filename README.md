@@ -102,7 +102,7 @@ ngspice 45 with OSDI, OpenVAF, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT
 
 ```
 python3 -m pip install numpy scipy matplotlib pytest gdstk && make layout pex && make sim BENCH=function CORNER=tt_1v20_27
-python3 -m pip install numpy scipy pytest && make test
+python3 -m pip install numpy scipy matplotlib pytest && make test
 ```
 
 The make targets are listed above.
