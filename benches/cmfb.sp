@@ -7,15 +7,21 @@
 * joint can take a probe. each node keeps its own array, routes and the inputs that hang
 * on it, and the bias lines carry all seven integrators. keep this in step with outgmc7.
 
-* input, 50 ohm per side around vcm
-Ecm cm 0 vcm 0 1
+* input, 50 ohm per side around the vcm pin, and the servo ahead of p
+XVCM vcm vcmpin vcmpin iref vdd 0 vcm_buffer
+Rvcm vcmpin 0 15k
+Cvcm vcmpin 0 10p
+Ecm cm 0 vcmpin 0 1
 Vsp sp cm dc 0
 Vsn sn cm dc 0
 Rsp sp inp 50
 Rsn sn inn 50
+XIN inp inn fp fn fp fn vcm iref vdd 0 input_servo
+Cw_fp fp 0 10f
+Cw_fn fn 0 10f
 
 * p
-XIP inp inn pn pp pp pn cmo_p cmg_p vcas vtail vbp vbn vsdc vcm vdd 0 integrator
+XIP fp fn pn pp pp pn cmo_p cmg_p vcas vtail vbp vbn vsdc vcm vdd 0 integrator
 XCP pp pn 0 cap_p
 Cw_pp pp 0 10f
 Cw_pn pn 0 10f

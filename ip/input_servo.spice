@@ -1,0 +1,43 @@
+* input_servo: series resistors and a common-mode servo that holds p's inputs at vcmref
+.subckt input_servo inp inn outp outn sensep sensen vcmref iref vdd vss
+
+* series resistors, 2 kohm rppd
+XRP inp outp vss rppd w=1u l=7.4u
+XRN inn outn vss rppd w=1u l=7.4u
+
+* fixed sources, 40 uA per side
+* 10 uA copy of the dac reference (its 0.75u/6u unit, 20 fingers)
+XNB psrc iref vss vss sg13_lv_nmos w=15u l=6u ng=20 ad=2.85p as=3.075p pd=22.6u ps=24.7u
+XPB psrc psrc vdd vdd sg13_lv_pmos w=18u l=4u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
+XPSP outp psrc vdd vdd sg13_lv_pmos w=72u l=4u ng=16 ad=13.68p as=15.03p pd=78.08u ps=87.68u
+XPSN outn psrc vdd vdd sg13_lv_pmos w=72u l=4u ng=16 ad=13.68p as=15.03p pd=78.08u ps=87.68u
+
+* error amplifier: both inputs in parallel against vcmref
+XNT tail iref vss vss sg13_lv_nmos w=15u l=6u ng=20 ad=2.85p as=3.075p pd=22.6u ps=24.7u
+XNSP eo sensep tail vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNSN eo sensen tail vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNR ma vcmref tail vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XPA ma ma vdd vdd sg13_lv_pmos w=18u l=2u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
+XPO eo ma vdd vdd sg13_lv_pmos w=18u l=2u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
+
+* sinks, 40 uA per side at balance
+XPC sg eo vdd vdd sg13_lv_pmos w=36u l=2u ng=8 ad=6.84p as=8.19p pd=39.04u ps=48.64u
+XND sg sg vss vss sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XNKP kp sg vss vss sg13_lv_nmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+XNKN kn sg vss vss sg13_lv_nmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+XNCP outp vcmref kp vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XNCN outn vcmref kn vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+
+* compensation
+XCC eo vdd cap_cmim w=32u l=32u
+
+Cw_outp outp vss 3f
+Cw_outn outn vss 3f
+Cw_psrc psrc vss 3f
+Cw_tail tail vss 2f
+Cw_eo eo vss 2f
+Cw_ma ma vss 2f
+Cw_sg sg vss 3f
+Cw_kp kp vss 1f
+Cw_kn kn vss 1f
+.ends input_servo
