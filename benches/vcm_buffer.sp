@@ -79,8 +79,9 @@ end
 echo "pm_deg = $pm_deg"
 
 * 10 mV input step with a 1 ns edge, no load current
-* overshoot is the peak excursion beyond the final value over the final change, in percent
-set overshoot_pct = -1
+* overshoot is the peak excursion beyond the final value over the final change, in percent,
+* and reads 0 for a response that never passes its final value
+set overshoot_pct = 0
 foreach copy bare load
   alter vs_$copy pwl = [ 0 0 100n 0 101n -10m 1 -10m ]
   tran 0.5n 1u
