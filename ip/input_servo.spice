@@ -12,11 +12,16 @@ XPB psrc psrc vdd vdd sg13_lv_pmos w=18u l=4u ng=4 ad=3.42p as=4.77p pd=19.52u p
 XPSP outp psrc vdd vdd sg13_lv_pmos w=72u l=4u ng=16 ad=13.68p as=15.03p pd=78.08u ps=87.68u
 XPSN outn psrc vdd vdd sg13_lv_pmos w=72u l=4u ng=16 ad=13.68p as=15.03p pd=78.08u ps=87.68u
 
-* error amplifier: both inputs in parallel against vcmref
-XNT tail iref vss vss sg13_lv_nmos w=15u l=6u ng=20 ad=2.85p as=3.075p pd=22.6u ps=24.7u
-XNSP eo sensep tail vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNSN eo sensen tail vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNR ma vcmref tail vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* error amplifier: each input against vcmref in a pair of its own, drains summed. Two gates
+* in parallel on one pair put the square of the signal on eo, and the 4.4 mV of 10 MHz common
+* mode that it left on p's inputs modulated p's degeneration (thd -43.0 against -47.6 dBc).
+* the two tails split the 10 uA copy (the dac's 0.75u/6u unit, 10 fingers each)
+XNT1 tail1 iref vss vss sg13_lv_nmos w=7.5u l=6u ng=10 ad=1.425p as=1.65p pd=11.3u ps=13.4u
+XNT2 tail2 iref vss vss sg13_lv_nmos w=7.5u l=6u ng=10 ad=1.425p as=1.65p pd=11.3u ps=13.4u
+XNSP eo sensep tail1 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNRP ma vcmref tail1 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNSN eo sensen tail2 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNRN ma vcmref tail2 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPA ma ma vdd vdd sg13_lv_pmos w=18u l=2u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
 XPO eo ma vdd vdd sg13_lv_pmos w=18u l=2u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
 
@@ -34,7 +39,8 @@ XCC eo vdd cap_cmim w=32u l=32u
 Cw_outp outp vss 3f
 Cw_outn outn vss 3f
 Cw_psrc psrc vss 3f
-Cw_tail tail vss 2f
+Cw_tail1 tail1 vss 2f
+Cw_tail2 tail2 vss 2f
 Cw_eo eo vss 2f
 Cw_ma ma vss 2f
 Cw_sg sg vss 3f
