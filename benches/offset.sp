@@ -17,6 +17,12 @@ op
 let vos = 1e3*(v(outp) - v(outn))
 echo "vos_mv = $&vos"
 
+* offset that the input servo adds ahead of p, and the vcm pin against the internal vcmref
+let servo_vos = 1e3*((v(xdut.fp) - v(xdut.fn)) - (v(inp) - v(inn)))
+let vcm_err = 1e3*(v(vcm) - v(vcmref))
+echo "servo_vos_mv = $&servo_vos"
+echo "vcm_pin_err_mv = $&vcm_err"
+
 * output common-mode error of each integrator, named by the node it drives
 let err_p = 1e3*abs((v(xdut.pp) + v(xdut.pn))/2 - v(vcm))
 let err_b1_1 = 1e3*abs((v(xdut.b1v1p) + v(xdut.b1v1n))/2 - v(vcm))

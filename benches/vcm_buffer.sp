@@ -78,6 +78,23 @@ foreach copy bare load
 end
 echo "pm_deg = $pm_deg"
 
+* closed-loop output impedance of the bare copy, no load current
+alter ii_bare acmag = 1
+ac dec 20 10k 1g
+alter ii_bare acmag = 0
+let zout = mag(v(bare))
+meas ac zout_100k find zout at=100k
+meas ac zout_1m find zout at=1meg
+meas ac zout_10m find zout at=10meg
+meas ac zout_50m find zout at=50meg
+let zout_peak = vecmax(zout)
+echo "zout_100k_ohm = $&zout_100k"
+echo "zout_1m_ohm = $&zout_1m"
+echo "zout_10m_ohm = $&zout_10m"
+echo "zout_50m_ohm = $&zout_50m"
+echo "zout_peak_ohm = $&zout_peak"
+destroy $curplot
+
 * 10 mV input step with a 1 ns edge, no load current
 * overshoot is the peak excursion beyond the final value over the final change, in percent,
 * and reads 0 for a response that never passes its final value

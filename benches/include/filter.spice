@@ -8,9 +8,12 @@ Vdd vdd 0 {vdd}
 Iref 0 iref {iref_current}
 Rref iref 0 {iref_shunt}
 
-* vcm load: 15 kohm to ground (33 to 48 uA over the corners) and 10 pF
-Rvcm vcm 0 15k
+* vcm load: 15 kohm to ground (33 to 48 uA over the corners) and 10 pF; vcm_push is a
+* current pushed into the pin on top of it
+.param vcm_load=15k vcm_push=0
+Rvcm vcm 0 {vcm_load}
 Cvcm vcm 0 10p
+Ivcm 0 vcm {vcm_push}
 
 * code pins as static levels
 Vc0 c0 0 {vdd*(code-2*floor(code/2))}
