@@ -12,10 +12,10 @@ XPB psrc psrc vdd vdd sg13_lv_pmos w=18u l=4u ng=4 ad=3.42p as=4.77p pd=19.52u p
 XPSP outp psrc vdd vdd sg13_lv_pmos w=72u l=4u ng=16 ad=13.68p as=15.03p pd=78.08u ps=87.68u
 XPSN outn psrc vdd vdd sg13_lv_pmos w=72u l=4u ng=16 ad=13.68p as=15.03p pd=78.08u ps=87.68u
 
-* error amplifier: each input against vcmref in a pair of its own, drains summed. Two gates
-* in parallel on one pair put the square of the signal on eo, and the 4.4 mV of 10 MHz common
-* mode that it left on p's inputs modulated p's degeneration (thd -43.0 against -47.6 dBc).
-* the two tails split the 10 uA copy (the dac's 0.75u/6u unit, 10 fingers each)
+* error amplifier: each input against vcmref in a pair of its own, drains summed
+* with both gates on one pair the square of the signal reached eo, and the 10 MHz common mode
+* that it left on p's inputs modulated p's degeneration (thd -43.0 against -47.7 dBc)
+* tails, half the 10 uA copy each
 XNT1 tail1 iref vss vss sg13_lv_nmos w=7.5u l=6u ng=10 ad=1.425p as=1.65p pd=11.3u ps=13.4u
 XNT2 tail2 iref vss vss sg13_lv_nmos w=7.5u l=6u ng=10 ad=1.425p as=1.65p pd=11.3u ps=13.4u
 XNSP eo sensep tail1 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
