@@ -1,16 +1,17 @@
 * input_servo: series resistors and a common-mode servo that holds p's inputs at vcmref
 .subckt input_servo inp inn outp outn sensep sensen vcmref iref vdd vss
 
-* series resistors, 2 kohm rppd
-XRP inp outp vss rppd w=1u l=7.4u
-XRN inn outn vss rppd w=1u l=7.4u
+* series resistors, 1 kohm rppd. 2 kohm against p's input capacitance delayed the filter by
+* 0.4 ns, which the integrator model does not carry (model_agreement 2.05 % at ss_1v14_85)
+XRP inp outp vss rppd w=1u l=3.7u
+XRN inn outn vss rppd w=1u l=3.7u
 
-* fixed sources, 40 uA per side
+* fixed sources, 80 uA per side, for -75 to +100 mV of input common mode
 * 10 uA copy of the dac reference (its 0.75u/6u unit, 20 fingers)
 XNB psrc iref vss vss sg13_lv_nmos w=15u l=6u ng=20 ad=2.85p as=3.075p pd=22.6u ps=24.7u
 XPB psrc psrc vdd vdd sg13_lv_pmos w=18u l=4u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
-XPSP outp psrc vdd vdd sg13_lv_pmos w=72u l=4u ng=16 ad=13.68p as=15.03p pd=78.08u ps=87.68u
-XPSN outn psrc vdd vdd sg13_lv_pmos w=72u l=4u ng=16 ad=13.68p as=15.03p pd=78.08u ps=87.68u
+XPSP outp psrc vdd vdd sg13_lv_pmos w=144u l=4u ng=32 ad=27.36p as=28.71p pd=156.16u ps=165.76u
+XPSN outn psrc vdd vdd sg13_lv_pmos w=144u l=4u ng=32 ad=27.36p as=28.71p pd=156.16u ps=165.76u
 
 * error amplifier: each input against vcmref in a pair of its own, drains summed
 * with both gates on one pair the square of the signal reached eo, and the 10 MHz common mode
@@ -25,13 +26,13 @@ XNRN ma vcmref tail2 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u 
 XPA ma ma vdd vdd sg13_lv_pmos w=18u l=2u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
 XPO eo ma vdd vdd sg13_lv_pmos w=18u l=2u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
 
-* sinks, 40 uA per side at balance
+* sinks, 80 uA per side at balance
 XPC sg eo vdd vdd sg13_lv_pmos w=36u l=2u ng=8 ad=6.84p as=8.19p pd=39.04u ps=48.64u
 XND sg sg vss vss sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XNKP kp sg vss vss sg13_lv_nmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
-XNKN kn sg vss vss sg13_lv_nmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
-XNCP outp vcmref kp vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-XNCN outn vcmref kn vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XNKP kp sg vss vss sg13_lv_nmos w=24u l=1u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u
+XNKN kn sg vss vss sg13_lv_nmos w=24u l=1u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u
+XNCP outp vcmref kp vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+XNCN outn vcmref kn vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 
 * compensation
 XCC eo vdd cap_cmim w=32u l=32u

@@ -10,7 +10,7 @@ outgmc7 is a 50 MHz seventh-order 0.05 degree equiripple linear-phase gm-C low-p
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | input | differential input, common mode from vcm - 50 mV to vcm + 50 mV. Each input has 2 kOhm in series, and a servo behind it holds the first section's common mode at the internal reference, so each input carries about (input common mode - vcm) / 2 kOhm, 25 uA at 50 mV |
+| inp, inn | input | differential input, common mode from vcm - 50 mV to vcm + 50 mV. Each input has 1 kOhm in series, and a servo behind it holds the first section's common mode at the internal reference, so each input carries about 0.9 uA per mV of input common mode off vcm (45 uA at 50 mV) |
 | outp, outn | output | differential output, for a 500 fF load per side |
 | vcm | output | buffered common-mode reference (0.60 V at tt_1v20_27, 0.71 V at ss_1v14_m40, 0.63 V at ss_1v14_85, 0.50 V at ff_1v26_85) for the driver's common-mode loop. It drives up to 50 uA out or 40 uA in and up to 10 pF within 4 mV of the internal reference, with 56 to 96 Ohm at 100 kHz and 5.2 to 7.0 kOhm at 50 MHz |
 | code0 to code4 | input | tuning code, static 1.2 V CMOS levels, code4 the MSB |
