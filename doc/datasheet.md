@@ -14,7 +14,7 @@ outgmc7 is a 50 MHz seventh-order 0.05 degree equiripple linear-phase gm-C low-p
 | outp, outn | output | differential output, for a 500 fF load per side |
 | vcm | output | buffered common-mode reference (0.60 V at tt_1v20_27, 0.71 V at ss_1v14_m40, 0.63 V at ss_1v14_85, 0.50 V at ff_1v26_85) for the driver's common-mode loop. It drives up to 50 uA out or 40 uA in and up to 10 pF within 4 mV of the internal reference, with 56 to 96 Ohm at 100 kHz and 5.2 to 7.0 kOhm at 50 MHz |
 | code0 to code4 | input | tuning code, static 1.2 V CMOS levels, code4 the MSB |
-| iref | input | 10 uA reference current into the pin, which sits at 0.29 to 0.43 V from 9 to 11 uA with 7 to 10 kOhm of input resistance. The figures assume 10 uA with 1 MOhm in parallel (9.6 uA into the pin), and a source resistance of at least 2.7 MOhm moves the cutoff by at most 0.5 % |
+| iref | input | 10 uA reference current into the pin, which sits at 0.29 to 0.43 V from 9 to 11 uA with 7 to 10 kOhm of input resistance. The figures assume 10 uA with 1 MOhm in parallel (9.6 uA into the pin), and a source resistance of at least 2.8 MOhm moves the cutoff by at most 0.5 % |
 | vdd, vss | supply | 1.2 V +-5 %, ground |
 
 ## Operating conditions
