@@ -12,7 +12,7 @@ MODEL_RUN = build/signoff/outgmc7.sim.model/spec/model
 ADMITTANCE_CORNER := tt_1v20_27
 ADMITTANCE_LOG := build/signoff/outgmc7.sim.admittance/spec/admittance/$(ADMITTANCE_CORNER)/run.log
 
-.PHONY: all tables admittance arrays sim degeneration test signoff budget layout drc lvs pex model models sweeps datasheet
+.PHONY: all tables admittance arrays sim degeneration test signoff budget layout drc lvs pex model models sweeps datasheet rtl cosim
 
 all: test signoff
 
@@ -75,3 +75,11 @@ budget:
 # reads build/signoff/outgmc7, build/signoff/integrator and doc/sweeps; writes doc/plots
 datasheet:
 	$(PYTHON) doc/datasheet.py --run build/signoff --sweeps doc/sweeps --out doc/datasheet.md --plots doc/plots
+
+# Icarus image of tune_ctrl for ngspice's d_cosim (ivlng)
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -s tune_ctrl_cosim -o build/rtl/tune_ctrl_cosim.vvp rtl/tune_ctrl.sv rtl/tune_ctrl_cosim.sv
+
+cosim: rtl
+	ngspice -b benches/cosim_check.sp

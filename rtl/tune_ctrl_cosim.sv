@@ -1,0 +1,51 @@
+`timescale 1ns / 1ps
+
+// ngspice d_cosim view of tune_ctrl, for simulation = "ivlng"
+//
+// The code model takes one vector of inputs and one of outputs, because vlnggen
+// reorders separate ports. d_cosim fills a vector from the left of its bracket, so
+// the first node of a bracket is the highest bit.
+//
+//   inputs [10:0]          outputs [6:0]
+//   bit    signal          bit    signal
+//   10     clk_ref         6:2    code[4:0]
+//   9      rst_n           1      done
+//   8      tune            0      master_en
+//   7      auto
+//   6:2    code_in[4:0]
+//   1      m_clk_i
+//   0      m_clk_q
+//
+// A deck therefore lists
+//   [clk_ref rst_n tune auto ci4 ci3 ci2 ci1 ci0 mi mq] [c4 c3 c2 c1 c0 done master_en]
+module tune_ctrl_cosim #(
+    parameter int TARGET = 224,
+    parameter int TARGET_0 = TARGET,
+    parameter int TARGET_1 = TARGET,
+    parameter int TARGET_2 = TARGET,
+    parameter int TARGET_3 = TARGET
+) (
+    input  logic [10:0] ins,
+    output logic [6:0]  outs
+);
+
+    tune_ctrl #(
+        .TARGET(TARGET),
+        .TARGET_0(TARGET_0),
+        .TARGET_1(TARGET_1),
+        .TARGET_2(TARGET_2),
+        .TARGET_3(TARGET_3)
+    ) ctrl (
+        .clk_ref(ins[10]),
+        .rst_n(ins[9]),
+        .tune(ins[8]),
+        .auto(ins[7]),
+        .code_in(ins[6:2]),
+        .m_clk_i(ins[1]),
+        .m_clk_q(ins[0]),
+        .code(outs[6:2]),
+        .done(outs[1]),
+        .master_en(outs[0])
+    );
+
+endmodule
