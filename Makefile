@@ -12,7 +12,7 @@ MODEL_RUN = build/signoff/outgmc7.sim.model/spec/model
 ADMITTANCE_CORNER := tt_1v20_27
 ADMITTANCE_LOG := build/signoff/outgmc7.sim.admittance/spec/admittance/$(ADMITTANCE_CORNER)/run.log
 
-.PHONY: all tables admittance arrays sim degeneration test signoff budget layout drc lvs pex model models sweeps datasheet rtl cosim
+.PHONY: all tables admittance arrays sim degeneration test signoff budget layout drc lvs pex model models sweeps datasheet rtl cosim logic flow
 
 all: test signoff
 
@@ -83,3 +83,11 @@ rtl:
 
 cosim: rtl
 	ngspice -b benches/cosim_check.sp
+
+# self-checking testbench of tune_ctrl in Icarus (about 20 s)
+logic:
+	$(PYTHON) benches/logic.py --folder build/logic
+
+# tune_ctrl through ORFS at the slow and fast corners into build/flow (about 3 minutes)
+flow:
+	flow/run.sh
