@@ -39,7 +39,7 @@ def run(folder):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "tune_ctrl_tb.vvp"
     compile_command = ["iverilog", "-g2012", "-s", "tune_ctrl_tb", "-o", str(image)]
