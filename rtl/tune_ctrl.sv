@@ -53,16 +53,21 @@ module tune_ctrl #(
         return gray_to_binary(present) - gray_to_binary(past);
     endfunction
 
-    function automatic int target_for(input logic [1:0] quarter);
+    // comparisons at the count's own width plus a bit, since 32-bit int arithmetic
+    // multiplied the synthesised area
+    localparam int WIDE_BITS = COUNT_BITS + 1;
+    typedef logic [WIDE_BITS-1:0] wide_t;
+
+    function automatic wide_t target_for(input logic [1:0] quarter);
         case (quarter)
-            2'd0: return TARGET_0;
-            2'd1: return TARGET_1;
-            2'd2: return TARGET_2;
-            default: return TARGET_3;
+            2'd0: return wide_t'(TARGET_0);
+            2'd1: return wide_t'(TARGET_1);
+            2'd2: return wide_t'(TARGET_2);
+            default: return wide_t'(TARGET_3);
         endcase
     endfunction
 
-    function automatic int distance(input int a, input int b);
+    function automatic wide_t distance(input wide_t a, input wide_t b);
         return a > b ? a - b : b - a;
     endfunction
 
@@ -161,17 +166,23 @@ module tune_ctrl #(
     logic keep, started, first_nearer;
     logic [4:0] kept_code;
 
+    wide_t count_now, count_last, count_first, target_now, target_first, miss_now, miss_first;
+
     always_comb begin
-        keep = int'(window_count) <= target_for(code[4:3]);
+        count_now = wide_t'(window_count);
+        count_last = wide_t'(previous_count);
+        count_first = wide_t'(first_count);
+        target_now = target_for(code[4:3]);
+        target_first = target_for(first_code[4:3]);
+        miss_now = distance(count_now, target_now);
+        miss_first = distance(count_first, target_first);
+
+        keep = count_now <= target_now;
         kept_code = keep ? code : code & ~bit_mask;
         started = have_previous
-                  && 2 * int'(window_count) > TARGET_2
-                  && distance(int'(window_count), int'(previous_count)) <= AGREE_COUNTS;
-        first_nearer = distance(int'(first_count), target_for(first_code[4:3]))
-                       < distance(int'(window_count), target_for(code[4:3]))
-                       || (distance(int'(first_count), target_for(first_code[4:3]))
-                           == distance(int'(window_count), target_for(code[4:3]))
-                           && first_code < code);
+                  && (count_now << 1) > wide_t'(TARGET_2)
+                  && distance(count_now, count_last) <= wide_t'(AGREE_COUNTS);
+        first_nearer = miss_first < miss_now || (miss_first == miss_now && first_code < code);
     end
 
     always_ff @(posedge clk_ref or negedge reset_n)

@@ -1,13 +1,10 @@
 `timescale 1ns / 1ps
 
-// ngspice d_cosim view of tune_ctrl, for simulation = "ivlng"
+// one input vector and one output vector, because vlnggen reorders separate ports.
+// d_cosim fills a vector from the left of its bracket, so the first node is the top bit
+// (benches/cosim_check.sp shows it with code_in = 11).
 //
-// The code model takes one vector of inputs and one of outputs, because vlnggen
-// reorders separate ports. d_cosim fills a vector from the left of its bracket, so
-// the first node of a bracket is the highest bit.
-//
-//   inputs [10:0]          outputs [6:0]
-//   bit    signal          bit    signal
+//   ins    signal          outs   signal
 //   10     clk_ref         6:2    code[4:0]
 //   9      rst_n           1      done
 //   8      tune            0      master_en
@@ -15,9 +12,6 @@
 //   6:2    code_in[4:0]
 //   1      m_clk_i
 //   0      m_clk_q
-//
-// A deck therefore lists
-//   [clk_ref rst_n tune auto ci4 ci3 ci2 ci1 ci0 mi mq] [c4 c3 c2 c1 c0 done master_en]
 module tune_ctrl_cosim #(
     parameter int TARGET = 224,
     parameter int TARGET_0 = TARGET,
