@@ -28,7 +28,7 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(PROJECT_DIR)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
 
-# decap cells placed as fill break the detailed router
+# filler cells only, without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # metal density fill for the kit deck's density rules

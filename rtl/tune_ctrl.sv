@@ -53,8 +53,7 @@ module tune_ctrl #(
         return gray_to_binary(present) - gray_to_binary(past);
     endfunction
 
-    // comparisons at the count's own width plus a bit, since 32-bit int arithmetic
-    // multiplied the synthesised area
+    // comparisons at the count's width plus one bit; int arithmetic cost about 120 more cells
     localparam int WIDE_BITS = COUNT_BITS + 1;
     typedef logic [WIDE_BITS-1:0] wide_t;
 
@@ -71,7 +70,7 @@ module tune_ctrl #(
         return a > b ? a - b : b - a;
     endfunction
 
-    // reset: asynchronous assertion, release synchronised to clk_ref
+    // reset asserts asynchronously and releases on clk_ref
     logic [1:0] reset_pipe;
     logic reset_n;
 
