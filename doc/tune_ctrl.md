@@ -79,3 +79,25 @@ Parameters can be set at compile time, for example `iverilog -Ptune_ctrl_cosim.T
 The logic bench (rtl/tune_ctrl_tb.sv, run by benches/logic.py) places tune_ctrl around a behavioural master whose frequency is f16 (1 + s x + q x²) with x = code - 16. f16 is drawn from 0.6 to 1.6 times 50 MHz, s from 1 to 4.5 % a code and q within ±s/40, so every law rises with the code. 240 laws are drawn from fixed seeds, with duty cycle, quadrature skew, a frequency lag of up to 40 ns after each code change, 10 ps of seeded jitter and a start delay of up to 1 us. Six fixed laws cover the extremes, and 40 more laws run against a table of targets (218, 221, 224 and 227). The bench computes the nearest code from the counts that the law gives at each code and accepts a neighbour only within one count of it. It also checks the lock time against 15 us, the hold, a rising tune during a search and after done, auto lowered during a search and in hold, masters 2.5 and 3.5 us late, a master 12 us late and a dead one (time-out, done low, code equal to code_in), a search after a time-out and a reset during a search. The reset test drives every input unknown during reset and counts every output bit that is ever unknown or floating from then on.
 
 The flow script (flow/run.sh with flow/config.mk and flow/constraint.sdc) takes tune_ctrl through the stock ORFS flow at $FLOW_HOME for ihp-sg13g2 into build/flow, with the slow and fast Liberty corners and a 5 % derate. clk_ref is constrained at 40 ns and each master clock at 10 ns, twice its design frequency, with the three clocks asynchronous to each other. The control inputs are false paths into their synchronisers. After the flow, flow/slack.tcl times the routed database with its extracted parasitics at each corner alone. flow/figures.py reads the slack, the detailed router's violation report and the count of the kit's minimal KLayout deck. The KLayout count is printed apart (flow.klayout_drc_violations), because the violations that remain are the deck's global density rules of a whole chip.
+
+## Results
+
+The figures below come from runs at commit 8e3ea82, whose RTL differs from the current one in comments only. The logic bench and the d_cosim check simulate the RTL. The flow figures are from the routed layout of the stock flow with its own extracted parasitics, not from a sign-off extraction.
+
+| figure | value | run |
+|---|---|---|
+| logic.failures | 0 | `signoff sim signoff/outgmc7.toml logic` (13 s) |
+| logic.unknown_outputs | 0 | same |
+| laws with the target below code 0, above code 31 | 19, 42 of 298 | same |
+| worst lock time, master start at most 1 us | 11.40 us | same |
+| worst lock time, master 3.5 us late | 13.72 us | same |
+| flow.setup_slack_ns, slow corner | 9.010 ns | `signoff sim signoff/outgmc7.toml flow` (285 s on 2 cores) |
+| flow.hold_slack_ns, fast corner | 0.104 ns | same |
+| flow.drc_violations (detailed router) | 0 | same |
+| flow.klayout_drc_violations (kit's minimal deck) | 10 | same |
+| cells after synthesis, area | 1131, 17,053 um² | same |
+| die | 255.7 x 255.7 um, 38 % utilisation | same |
+| code passed with auto low, code_in = 11 | 11 | `make cosim` at commit a92f03e |
+| code and lock time after auto rises, ideal 50 MHz master | 31, 8.64 us | same |
+
+The ten KLayout violations are the global density rules of Activ and Metal1 to Metal5 and the filler coverage of Metal1 to Metal3, which judge a whole chip. The flow's metal fill lowered them from 14. The d_cosim check drives a master that does not follow the code, so its count equals the target at every code and the search ends at code 31. It shows the port order and the timing in ngspice, not the quality of the search.
