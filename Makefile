@@ -8,11 +8,12 @@ comma := ,
 space := $(subst ,, )
 CORNERS := tt_1v20_27 ss_1v14_m40 ss_1v14_85 ff_1v26_85
 MODEL_RUN = build/signoff/outgmc7.sim.model/spec/model
+CROSSINGS := --at temp=-40,85 --at vdd=1.14,1.26
 
 ADMITTANCE_CORNER := tt_1v20_27
 ADMITTANCE_LOG := build/signoff/outgmc7.sim.admittance/spec/admittance/$(ADMITTANCE_CORNER)/run.log
 
-.PHONY: all tables admittance arrays sim degeneration test signoff budget layout drc lvs pex model models sweeps datasheet rtl cosim logic flow
+.PHONY: all tables admittance arrays sim degeneration test signoff budget layout drc lvs pex model models crossings sweeps datasheet rtl cosim logic flow
 
 all: test signoff
 
@@ -64,8 +65,15 @@ models:
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 4
 	$(foreach corner,$(CORNERS),$(call keep_model,$(corner)) &&) true
 
-# model sweeps at the four corners, then the transistor THD sweep on two cores (about 11 minutes)
-sweeps: models
+# the fit at the crossings of temperature and supply at every corner, for the loop's sweep
+crossings:
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) $(CROSSINGS) -j 4
+	for run in $(MODEL_RUN)/*_temp_*; do name=$$(basename $$run) && rm -rf build/model/$$name && \
+	mkdir -p build/model/$$name && cp $$run/model_params.spice $$run/integrator.osdi \
+	$$run/*.log build/model/$$name/; done
+
+# model sweeps at the four corners, the loop, then the transistor THD sweep on two cores
+sweeps: models crossings
 	$(PYTHON) model/sweeps.py --command "make sweeps"
 
 # reads build/model/CORNER (make models) and runs the noise and offset benches at tt_1v20_27

@@ -8,9 +8,10 @@ inout ap, an, bp, bn, outp, outn, ref, ctl;
 electrical ap, an, bp, bn, outp, outn, ref, ctl;
 electrical x;
 
-// array on each output, and the tuning code
+// array on each output, and the tuning code; codes past 0 and 31 stand for a reference
+// current off 10 uA (model/loop.py)
 (*type="instance"*) parameter real c = 0 from [0:inf);
-(*type="instance"*) parameter real code = 0 from [0:31];
+(*type="instance"*) parameter real code = 0 from [-8:40];
 
 // transconductance against the tuning code, gm_ref at code_ref
 parameter real gm_ref = 0.85e-3 from (0:inf);

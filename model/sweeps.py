@@ -1,7 +1,7 @@
 """Sweeps of the model filter and the transistor filter at the corners, written to doc/sweeps/.
 
 The model runs use the fitted parameters and the compiled model in build/model/CORNER/ (make
-models). The transistor rows of the cutoff and response files read that folder's AC runs of the
+models), and the loop runs also those of the crossings (make crossings). The transistor rows of the cutoff and response files read that folder's AC runs of the
 filter with the extracted core. The degeneration file comes from signoff sim of the thd bench
 on the schematic, in a copy of the project and in a copy whose triode gates are tied.
 """
@@ -25,6 +25,7 @@ import degeneration  # noqa: E402
 from meas.group_delay import group_delay  # noqa: E402
 from meas.raw import read_raw  # noqa: E402
 from meas.thd import harmonic_dbc, thd_dbc  # noqa: E402
+from model import loop  # noqa: E402
 from model.bench import FitError, corner_temperature, cutoff, deck, ngspice, response  # noqa: E402
 
 CORNERS = ("tt_1v20_27", "ss_1v14_m40", "ss_1v14_85", "ff_1v26_85")
@@ -329,6 +330,11 @@ def main(argv=None):
         print(f"{corner}: model sweeps done, {len(corner_failures)} failed", flush=True)
     for name, found in rows.items():
         print(f"wrote {write_csv(Path(args.out) / name, found, NOTES[name])}")
+
+    # the tuning loop at every corner against the reference current, and at each crossing
+    found, missing = loop.sweep(args.model, Path(args.work) / "loop", corners, run)
+    failures += missing
+    print(f"wrote {loop.write(Path(args.out) / 'loop.csv', found)}")
 
     if not args.no_degeneration:
         found, missing = sweep_degeneration(corners, AMPLITUDES_MVPPD,

@@ -10,6 +10,13 @@ KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 KIT_PASSIVES = {"cap_cmim", "rhigh", "rppd"}
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
+# the tuned top alone holds the logic: XSPICE bridges, the d_cosim instance whose model the deck
+# defines, and kit standard cells as the logic's drivers
+MIXED = {"outgmc7_tuned.spice"}
+BRIDGES = {"adc_bridge", "dac_bridge"}
+COSIM_MODEL = "tune_ctrl_cosim"
+KIT_CELLS = {"sg13g2_buf_2"}
+
 
 def cards(path):
     """Instance cards of a netlist with continuation lines joined."""
@@ -50,12 +57,22 @@ def test_netlists_found():
 
 @pytest.mark.parametrize("path", NETLISTS, ids=lambda p: p.name)
 def test_elements(path):
+    mixed = path.name in MIXED
+    bridges = set()
     for line in cards(path):
         if line.startswith("."):
-            assert line.split()[0].lower() in {".subckt", ".ends"}, f"{path.name}: {line}"
+            keyword = line.split()[0].lower()
+            if mixed and keyword == ".model" and line.split()[2].lower() in BRIDGES:
+                bridges.add(line.split()[1].lower())
+                continue
+            assert keyword in {".subckt", ".ends"}, f"{path.name}: {line}"
             continue
         tokens = line.split()
         kind = tokens[0][0].upper()
+        if kind == "A":
+            assert mixed, f"{path.name}: XSPICE element {tokens[0]} outside the tuned top"
+            assert tokens[-1].lower() in bridges | {COSIM_MODEL}, f"{path.name}: {line}"
+            continue
         if kind == "C":
             # plain capacitors are wire-load estimates only
             assert tokens[0].lower().startswith("cw_"), f"{path.name}: {line}"
@@ -63,6 +80,8 @@ def test_elements(path):
             continue
         assert kind == "X", f"{path.name}: element {tokens[0]} is not a kit device or a subcircuit"
         model = instance_model(tokens)
+        if mixed and model in KIT_CELLS:
+            continue
         assert model in KIT_MOS | KIT_PASSIVES | OWN, f"{path.name}: unknown model {model}"
         params = {t.split("=")[0].lower() for t in tokens if "=" in t}
         if model in OWN:
@@ -103,3 +122,18 @@ def test_integrator_keeps_cmo_and_cmg_apart():
 def test_top_brings_out_vcm():
     header = next(l for l in cards(IP / "outgmc7.spice") if l.lower().startswith(".subckt"))
     assert "vcm" in header.split()[2:]
+
+
+def test_logic_outside_the_tuned_top_fails(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt bad a b\n.model tin adc_bridge in_low=0.6 in_high=0.6\n"
+                   "A1 [a] [b] tin\n.ends bad\n")
+    with pytest.raises(AssertionError):
+        test_elements(bad)
+
+
+def test_tuned_top_with_an_unknown_xspice_model_fails(tmp_path):
+    bad = tmp_path / "outgmc7_tuned.spice"
+    bad.write_text(".subckt outgmc7_tuned a b\nA1 [a] [b] d_and_gate\n.ends outgmc7_tuned\n")
+    with pytest.raises(AssertionError):
+        test_elements(bad)
