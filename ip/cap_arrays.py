@@ -40,6 +40,13 @@ DENSITY = 1.5e-15    # F/um^2
 FRINGE = 0.04e-15    # F/um of perimeter
 MIN_TRIM = 5e-15
 
+# master oscillator: each node drives both cells of the other integrator, and carries its start
+# capacitor, the amplitude control, a squarer input, a hold switch and its route
+MASTER_LOADS = 2
+C_KICK = 0.15e-12
+C_MASTER_DEVICES = 45e-15
+C_MASTER_ROUTE = 15e-15
+
 
 def node_figures(path=ADMITTANCE):
     """Gain, excess delay and node capacitances per side from the admittance bench."""
@@ -105,6 +112,26 @@ def design(gm=GM, gain=None, tau=None, figures=None):
     return caps
 
 
+def master(gm=GM, tau=None, figures=None):
+    """Differential capacitance of a master node for a 50 MHz quadrature oscillation.
+
+    Both cells of each integrator carry the loop signal, so each node integrates 2 Gm. The
+    negative conductance cancels the loss, and the loop then runs where each integrator
+    gives exactly 90 degrees: 2 Gm cos(w tau) = w C.
+    """
+    if tau is None:
+        tau = (figures or node_figures())["tau"]
+    w = 2 * math.pi * F_CUTOFF
+    return 2 * gm * math.cos(w * tau) / w
+
+
+def master_array(c, figures=None):
+    figures = figures or node_figures()
+    parasitic = (figures["c_out"] + MASTER_LOADS * figures["c_in"] + C_KICK + C_MASTER_DEVICES
+                 + C_MASTER_ROUTE)
+    return 2 * c - parasitic
+
+
 def arrays(caps, figures=None):
     figures = figures or node_figures()
     out = {}
@@ -145,6 +172,10 @@ def main():
     for node in caps:
         print(f"{node:5s} C {caps[node] * 1e12:7.4f} pF  array {arr[node] * 1e12:7.4f} pF per side")
         Path(args.out, f"cap_{node}.spice").write_text(netlist(node, caps[node], arr[node]))
+    c = master(figures=figures)
+    array = master_array(c, figures)
+    print(f"master C {c * 1e12:7.4f} pF  array {array * 1e12:7.4f} pF per side")
+    Path(args.out, "cap_master.spice").write_text(netlist("master", c, array))
 
 
 if __name__ == "__main__":

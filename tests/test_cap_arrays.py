@@ -119,3 +119,29 @@ def test_generator_writes_nothing_from_a_garbled_file(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="tau_ps is missing"):
         cap_arrays.main()
     assert not any(out.iterdir())
+
+
+# master oscillator
+
+def test_master_loop_closes_at_the_cutoff():
+    tau = cap_arrays.node_figures()["tau"]
+    c = cap_arrays.master()
+    w = 2 * math.pi * cap_arrays.F_CUTOFF
+    # each integrator gives 90 degrees at w, its own lag included
+    assert 2 * cap_arrays.GM * math.cos(w * tau) / (w * c) == pytest.approx(1.0, rel=1e-9)
+    assert cap_arrays.master(tau=0.0) == pytest.approx(2 * cap_arrays.GM / w, rel=1e-9)
+
+
+def test_master_array_leaves_out_its_node_parasitic():
+    figures = cap_arrays.node_figures()
+    c = cap_arrays.master(figures=figures)
+    parasitic = 2 * c - cap_arrays.master_array(c, figures)
+    expected = (figures["c_out"] + 2 * figures["c_in"] + cap_arrays.C_KICK
+                + cap_arrays.C_MASTER_DEVICES + cap_arrays.C_MASTER_ROUTE)
+    assert parasitic == pytest.approx(expected, rel=1e-9)
+
+
+def test_committed_master_array_is_the_generated_one():
+    c = cap_arrays.master()
+    text = cap_arrays.netlist("master", c, cap_arrays.master_array(c))
+    assert (ROOT / "ip" / "cap_master.spice").read_text() == text
