@@ -58,10 +58,12 @@ XDD d1 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 * negative conductance, moderate inversion; the long tails bound the current when d1 is high
 XMA1 ap an sa vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMA2 an ap sa vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XTA sa d1 vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTA sa d1 ts vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMB1 bp bn sb vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMB2 bn bp sb vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XTB sb d1 vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTB sb d1 ts vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* d1 waits high while en is low, so the tails need a switch of their own
+XTS ts en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * wires, 0.1 fF/um
 Cw_enb enb vss 1f
@@ -81,4 +83,5 @@ Cw_d2 d2 vss 1f
 Cw_z z vss 1f
 Cw_sa sa vss 1f
 Cw_sb sb vss 1f
+Cw_ts ts vss 1f
 .ends negative_conductance

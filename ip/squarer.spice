@@ -25,11 +25,12 @@ XM4 o2 o1n s2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9
 XT2 s2 nb vss vss sg13_lv_nmos w=10u l=0.5u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
 XP3 o2m o2m vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XP4 o2 o2m vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XOD o2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* clock drivers; out is low while en is low
-XI1N x1 o2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* clock drivers; the nand holds out low while en is low and leaves the idle comparator
+* with no static path
+XI1N x1 o2 xs vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XI1E xs en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XI1P x1 o2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XI1Q x1 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XI2N out x1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XI2P out x1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
@@ -44,4 +45,5 @@ Cw_s2 s2 vss 1f
 Cw_o2m o2m vss 1f
 Cw_o2 o2 vss 1f
 Cw_x1 x1 vss 1f
+Cw_xs xs vss 1f
 .ends squarer
