@@ -23,8 +23,9 @@ XLA2 ca an vss rppd w=1u l=25.3u
 XLB1 bp cb vss rppd w=1u l=25.3u
 XLB2 cb bn vss rppd w=1u l=25.3u
 
-* amplitude reference: 6.65 uA through 2 x 5.4 kohm around each common mode, 72 mV, which a
-* weak-inversion detector matches at about 1.39 times that in sine peak
+* amplitude reference: 6.65 uA through 2 x 5.8 kohm around each common mode, about 90 mV.
+* The source and sink currents differ by a few percent, and the difference shifts the reference
+* common mode, which the detector reads as amplitude; the 22 um length was set by simulation
 XPA rap pf vdd vdd sg13_lv_pmos w=5u l=1u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 XRA1 rap ca vss rppd w=1u l=22u
 XRA2 ca ran vss rppd w=1u l=22u
@@ -35,8 +36,8 @@ XRB2 cb rbn vss rppd w=1u l=22u
 XNB rbn nf vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 
 * detector: four gates on the outputs against four on the reference share one tail. In weak
-* inversion (0.4 uA/um) the sum over both quadrature pairs barely ripples, and the sine peak
-* that balances a dc offset moves by about 3 % from -40 to 85 C
+* inversion (0.2 uA/um) the sum over both quadrature pairs barely ripples. L 0.5u because at
+* 0.13u the 0.2 V between d1 and d2 added about 15 % of amplitude through the drain
 XDS1 d1 ap s vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XDS2 d1 an s vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XDS3 d1 bp s vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
@@ -49,13 +50,15 @@ XDT s nf vss vss sg13_lv_nmos w=10u l=0.5u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17
 XDP2 d2 d2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XDP1 d1 d2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
-* loop filter: integrator with a zero near the envelope pole (about 120 ns)
+* loop filter, zero near 60 ns; d1 waits at vdd while en is low, so the negative conductance
+* starts at its largest and the detector pulls it down
 XRZ d1 z vss rhigh w=0.5u l=88u
 XCZ z vss cap_cmim w=12.9u l=12.9u
 XCP d1 vss cap_cmim w=8u l=8u
 XDD d1 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* negative conductance, moderate inversion; the long tails bound the current when d1 is high
+* negative conductance, moderate inversion. The long tails bound the current at start and
+* put d1 near d2 when settled
 XMA1 ap an sa vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMA2 an ap sa vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XTA sa d1 ts vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
