@@ -64,9 +64,15 @@ foreach run $runs
   meas tran vd_min min vd from=$twin to=$tstop
   meas tran env_end avg env from=$twin to=$tstop
   let amp_mv = 1e3*(vd_max - vd_min)/2
-  let env90 = 0.9*env_end
-  meas tran t90 when env=$&env90 rise=1 td=$ton
-  let start_ns = 1e9*(t90 - $ton)
+
+  * start is the last time the envelope lies outside 10 % of its end value, so that a decaying
+  * oscillation counts as late as a growing one; under 50 mV it never came
+  let outside = abs(env - env_end) gt 0.1*env_end
+  let t_settle = vecmax(outside*time)
+  let start_ns = 1e9*(t_settle - $ton)
+  if amp_mv < 50
+    let start_ns = 1e6
+  end
 
   if $first = 1
     * 20 periods of the in-phase clock, and the duty cycle of both clocks over them

@@ -43,7 +43,7 @@ MIN_TRIM = 5e-15
 # master oscillator: each node drives both cells of the other integrator, and carries its start
 # capacitor, the amplitude control, a squarer input, a hold switch and its route
 MASTER_LOADS = 2
-C_KICK = 0.15e-12
+C_KICK = 0.3e-12
 C_MASTER_DEVICES = 45e-15
 C_MASTER_ROUTE = 15e-15
 

@@ -35,12 +35,12 @@ XH2 outn enb vcmref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68
 XH3 outqp enb vcmref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XH4 outqn enb vcmref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* start: the en edge steps 150 fF on each output in opposite directions, about 33 mV
+* start: the en edge steps 300 fF on each output in opposite directions, about 65 mV
 * differential on each pair, so the loop never waits for noise that a simulator lacks
-XK1 outp enb cap_cmim w=9.947u l=9.947u
-XK2 outn enh cap_cmim w=9.947u l=9.947u
-XK3 outqp enb cap_cmim w=9.947u l=9.947u
-XK4 outqn enh cap_cmim w=9.947u l=9.947u
+XK1 outp enb cap_cmim w=14.1u l=14.1u
+XK2 outn enh cap_cmim w=14.1u l=14.1u
+XK3 outqp enb cap_cmim w=14.1u l=14.1u
+XK4 outqn enh cap_cmim w=14.1u l=14.1u
 
 * wires, 0.1 fF/um: outputs 150 um, gate lines 300 um, enables 200 um
 Cw_outp outp vss 15f
