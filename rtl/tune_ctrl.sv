@@ -5,7 +5,9 @@ module tune_ctrl #(
     parameter int SETTLE_CYCLES = 8,
     parameter int START_WINDOWS = 5,
     parameter int AGREE_COUNTS = 8,
-    parameter int TARGET = 224,
+    // 4 edges x 28 x 40 ns at the master frequency for a 50 MHz filter: 224 x 0.9794, the
+    // master-to-filter ratio at tt_1v20_27 (master bench); never refitted at a corner
+    parameter int TARGET = 219,
     parameter int TARGET_0 = TARGET,
     parameter int TARGET_1 = TARGET,
     parameter int TARGET_2 = TARGET,

@@ -12,24 +12,12 @@
 //   6:2    code_in[4:0]
 //   1      m_clk_i
 //   0      m_clk_q
-module tune_ctrl_cosim #(
-    parameter int TARGET = 224,
-    parameter int TARGET_0 = TARGET,
-    parameter int TARGET_1 = TARGET,
-    parameter int TARGET_2 = TARGET,
-    parameter int TARGET_3 = TARGET
-) (
+module tune_ctrl_cosim (
     input  logic [10:0] ins,
     output logic [6:0]  outs
 );
 
-    tune_ctrl #(
-        .TARGET(TARGET),
-        .TARGET_0(TARGET_0),
-        .TARGET_1(TARGET_1),
-        .TARGET_2(TARGET_2),
-        .TARGET_3(TARGET_3)
-    ) ctrl (
+    tune_ctrl ctrl (
         .clk_ref(ins[10]),
         .rst_n(ins[9]),
         .tune(ins[8]),
