@@ -19,8 +19,8 @@ XPN nf pf vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.3
 XNF nf nf vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XND nf enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-XA ap an ca nf pf vdd vss negative_conductance_half
-XB bp bn cb nf pf vdd vss negative_conductance_half
+XA ap an ca nf pf en vdd vss negative_conductance_half
+XB bp bn cb nf pf en vdd vss negative_conductance_half
 
 * wires, 0.1 fF/um
 Cw_enb enb vss 1f
@@ -30,7 +30,7 @@ Cw_pf pf vss 4f
 Cw_nf nf vss 4f
 .ends negative_conductance
 
-.subckt negative_conductance_half p n c nf pf vdd vss
+.subckt negative_conductance_half p n c nf pf en vdd vss
 
 * loss, 1.43 kohm per side, differential only; the tap floats so that the cmfb keeps the
 * common mode
@@ -55,7 +55,10 @@ XB2 xn c vss rppd w=0.5u l=190u
 * switching pair, 53 uA in weak inversion
 XO1 p xp so vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=14.6p pd=64.56u ps=77.12u
 XO2 n xn so vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=14.6p pd=64.56u ps=77.12u
-XOT so nf vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=7.6p as=9.2p pd=43.04u ps=51.88u
+XOT so nf st vss sg13_lv_nmos w=40u l=1u ng=8 ad=7.6p as=9.2p pd=43.04u ps=51.88u
+* while off, the pair's gates rest on the held nodes, and the lone tail leaked enough at
+* ff_1v26_85 to pull vcmref down by about 10 mV
+XOE st en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * the switching pair's current returned to the node, so that the integrators' cmfb need not
 * carry it; without it their operating point moved and the master ran 2.5 % fast
@@ -66,6 +69,7 @@ XS2 n pf vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.1p pd=21.52u ps=28.04
 Cw_c c vss 3f
 Cw_sp sp vss 1f
 Cw_so so vss 1f
+Cw_st st vss 1f
 Cw_gp gp vss 2f
 Cw_gn gn vss 2f
 Cw_xp xp vss 1f
