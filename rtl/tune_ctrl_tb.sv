@@ -190,11 +190,12 @@ module tune_harness #(
         return best;
     endfunction
 
-    // a neighbour within one count of the nearest code is a tie at the count's resolution
+    // each window's count is the exact count rounded either way, so two windows compare to
+    // within two counts; a neighbour whose miss is within that of the nearest code's is a tie
     function automatic bit acceptable(input int chosen, input int best);
         if (chosen == best) return 1'b1;
         if (chosen != best + 1 && chosen != best - 1) return 1'b0;
-        return miss(chosen) - miss(best) <= 1.0;
+        return miss(chosen) - miss(best) <= 2.0;
     endfunction
 
     // law parameters from a fixed seed
