@@ -9,6 +9,11 @@
 .include $ROOT/ip/outgmc7_tuned.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/include/tuned.spice
+* one run is about 10 us of the whole tuned filter at steps under 0.25 ns: klu, and a reltol of
+* 1e-3 for this bench alone, take a third off the run time; the bench counts edges and reads
+* levels, which the looser tolerance leaves alone (doc/design_review.rst)
+.option klu reltol=1e-3
+
 .model tune_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$VVP"]
 
 .save v(done) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4)

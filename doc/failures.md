@@ -105,3 +105,31 @@ The first model held the output conductance and the excess pole at their values 
 ## Two-integrator loop at half gain from a miscompiled law
 
 Written as go (1 + dc (go_slope + dc go_bend)) together with the same form for the pole, the compiled model gave a two-integrator loop 0.744 V/V at 100 MHz where its node equations give 1.469 V/V, although one integrator alone was right. Either law alone compiled right. The laws are now written expanded (1 + slope dc + bend dc2), and tests/test_model_va.py holds the loop, with every law in use, against its node equations. That test fails on the nested form.
+
+## THD of -43 dBc after the input servo
+
+The first input servo sensed both inputs with their gates in parallel on one pair, so its output carried the square of the differential signal. It drove that back onto P's inputs as 4.44 mV of 10 MHz common mode (0.024 mV without the servo), which moved the triode gate-source voltage of P's input cell at twice the signal frequency. THD at tt_1v20_27 was -43.03 dBc against -47.61 dBc with the servo bypassed (`signoff sim ... thd` at commit 8dc97ec, extracted core). Each input now has a pair of its own against vcmref, with the drains summed, which leaves no second harmonic at balance. THD is -47.72 dBc (`signoff sim ... thd`, commit 46d0d20).
+
+## Model agreement 2.05 % from the servo's series resistors
+
+The servo's first 2 kohm series resistors and P's input capacitance made a pole near 400 MHz that the integrator model does not carry, and added about 0.4 ns of delay (10.99 against 10.57 ns at tt_1v20_27). model_agreement read 2.05 % at ss_1v14_85. The resistors are now 1 kohm, fed by 80 uA sources and sinks per side so that the range of +-50 mV is kept, and the error fell to 0.80 to 1.22 % (`signoff sim ... model` at the four corners, commit 7a3cc21, extracted core).
+
+## iref bench stopped at its first figure
+
+ngspice's `set` stores a word such as 9u9 as a number, so the names of the runs collapsed, and `!=` is not an operator in its control language. The names now start with a letter, the values sit in lists, and the test uses `<>`.
+
+## Master amplitude loop that quenched the oscillator
+
+The first master held its amplitude with a detector that compared the outputs with a reference string fed by a PMOS source and an NMOS sink. Their mismatch moved the string's common mode, which the detector read as amplitude: 90.4, 30.8, 10.1 and 54.8 mV peak at tt_1v20_27, ss_1v14_m40, ss_1v14_85 and ff_1v26_85, and at ss_1v14_85 the squarers never toggled (`signoff sim ... master` at commit 1a3c2b7, extracted core). With d1 precharged high for a fast start, the negative-conductance tails also stayed on with en low, pulled vcm to 0.398 V and broke the filter's code search, until a series switch on en went under both tails. The amplitude loop was replaced by a preamplified switching pair over rppd loss resistors, whose amplitude is set by its tail current and the loss, with no detector: 99.3 to 105.2 mV at the best code and 95.4 to 108.1 mV at codes 0 and 31 at the four corners (commit 248d630). A first try with a plain cross-coupled pair (commit 11eb688) still died at the slow corners, because the switch between the PMOS diode and the replica of the fixed line had 0.5 V of gate drive at ss_1v14_m40 and halved the line.
+
+## Squarer drew 277 uA with en low
+
+The squarer's pull-down on its second-stage output fought the mirror PMOS. A NAND of that output and en replaced the first inverter, so the output is low with en low and nothing conducts.
+
+## Logic testbench that never finished
+
+The first testbench printed nothing in 120 s. The behavioural master was rewritten with every wait at least 1 ns, and the bench runs 298 laws in 13 s. benches/logic.py exits non-zero when a figure line is missing or after 600 s.
+
+## Flow script problems
+
+A glob matched two slow Liberty files (1p08V and 1p35V), so the slack script failed at the slow corner; it now names the files that flow/config.mk uses. The platform's sed read the SDC's `-period $ref_period` as 0 for ABC, so `ABC_CLOCK_PERIOD_IN_PS = 10000` is set in config.mk. In an ngspice control script, `let ... > 0.6` was read as an output redirect and wrote a stray file, so the check deck uses `gt`.

@@ -26,10 +26,10 @@ tune, auto and code_in pass through two-flop synchronisers, so they can come fro
 | SETTLE_CYCLES | 8 | clk_ref cycles between a code change and the next window (320 ns) |
 | START_WINDOWS | 5 | windows at code 16 before the search gives up |
 | AGREE_COUNTS | 8 | largest difference of two start windows that still agree |
-| TARGET | 224 | count at the target frequency: 4 edges x 50 MHz x 1.12 us |
+| TARGET | 220 | count at the master frequency that puts the filter at 50 MHz: 4 edges x 50 MHz x 1.12 us x 0.9813, the master-to-filter ratio at tt_1v20_27 (master bench, commit 1ce3640) |
 | TARGET_0 to TARGET_3 | TARGET | targets for code[4:3] = 0 to 3 |
 
-One count is 1/224 of the target, or 0.45 %. The four table targets let the master-to-filter ratio follow the code, and each entry must fit the count's 11 bits.
+One count is 1/220 of the target, or 0.45 %. The four table targets let the master-to-filter ratio follow the code, and each entry must fit the count's 11 bits.
 
 ## Operation
 
@@ -65,7 +65,7 @@ tune_ctrl_cosim wraps tune_ctrl in one input vector and one output vector, becau
 
     .model logic d_cosim simulation="ivlng" sim_args=["build/rtl/tune_ctrl_cosim.vvp"]
 
-Parameters can be set at compile time, for example `iverilog -Ptune_ctrl_cosim.TARGET=230`. ngspice loads ivlng.so and ivlng.vpi from /usr/local/lib/ngspice.
+tune_ctrl_cosim passes no parameters, so the view always carries the product's own target. ngspice loads ivlng.so and ivlng.vpi from /usr/local/lib/ngspice.
 
 ## Verification
 
@@ -76,13 +76,13 @@ Parameters can be set at compile time, for example `iverilog -Ptune_ctrl_cosim.T
 | flow | `make flow`, or `signoff sim signoff/outgmc7.toml flow` | flow.setup_slack_ns, flow.hold_slack_ns, flow.drc_violations |
 | planted fault | tests/faults/sar_decision_inverted.patch | the inverted keep decision fails logic_bench |
 
-The logic bench (rtl/tune_ctrl_tb.sv, run by benches/logic.py) places tune_ctrl around a behavioural master whose frequency is f16 (1 + s x + q x²) with x = code - 16. f16 is drawn from 0.6 to 1.6 times 50 MHz, s from 1 to 4.5 % a code and q within ±s/40, so every law rises with the code. 240 laws are drawn from fixed seeds, with duty cycle, quadrature skew, a frequency lag of up to 40 ns after each code change, 10 ps of seeded jitter and a start delay of up to 1 us. Six fixed laws cover the extremes, and 40 more laws run against a table of targets (218, 221, 224 and 227). The bench computes the nearest code from the counts that the law gives at each code and accepts a neighbour only within one count of it. It also checks the lock time against 15 us, the hold, a rising tune during a search and after done, auto lowered during a search and in hold, masters 2.5 and 3.5 us late, a master 12 us late and a dead one (time-out, done low, code equal to code_in), a search after a time-out and a reset during a search. The reset test drives every input unknown during reset and counts every output bit that is ever unknown or floating from then on.
+The logic bench (rtl/tune_ctrl_tb.sv, run by benches/logic.py) places tune_ctrl around a behavioural master whose frequency is f16 (1 + s x + q x²) with x = code - 16. f16 is drawn from 0.6 to 1.6 times 50 MHz, s from 1 to 4.5 % a code and q within ±s/40, so every law rises with the code. 240 laws are drawn from fixed seeds, with duty cycle, quadrature skew, a frequency lag of up to 40 ns after each code change, 10 ps of seeded jitter and a start delay of up to 1 us. Six fixed laws cover the extremes, and 40 more laws run against a table of targets (218, 221, 224 and 227). The bench computes the nearest code from the counts that the law gives at each code and accepts a neighbour only within two counts of it, because each window's count is the exact count rounded either way. It also checks the lock time against 15 us, the hold, a rising tune during a search and after done, auto lowered during a search and in hold, masters 2.5 and 3.5 us late, a master 12 us late and a dead one (time-out, done low, code equal to code_in), a search after a time-out and a reset during a search. The reset test drives every input unknown during reset and counts every output bit that is ever unknown or floating from then on.
 
 The flow script (flow/run.sh with flow/config.mk and flow/constraint.sdc) takes tune_ctrl through the stock ORFS flow at $FLOW_HOME for ihp-sg13g2 into build/flow, with the slow and fast Liberty corners and a 5 % derate. clk_ref is constrained at 40 ns and each master clock at 10 ns, twice its design frequency, with the three clocks asynchronous to each other. The control inputs are false paths into their synchronisers. After the flow, flow/slack.tcl times the routed database with its extracted parasitics at each corner alone. flow/figures.py reads the slack, the detailed router's violation report and the count of the kit's minimal KLayout deck. The KLayout count is printed apart (flow.klayout_drc_violations), because the violations that remain are the deck's global density rules of a whole chip.
 
 ## Results
 
-The figures below come from runs at commit 8e3ea82, whose RTL differs from the current one in comments only. The logic bench and the d_cosim check simulate the RTL. The flow figures are from the routed layout of the stock flow with its own extracted parasitics, not from a sign-off extraction.
+The figures below come from runs at commit 8e3ea82, whose RTL has the target 224 of the first plan; the target is now 220, and the logic bench at the current commit gives 0 failures and 0 unknown outputs (`make logic`). The logic bench and the d_cosim check simulate the RTL. The flow figures are from the routed layout of the stock flow with its own extracted parasitics, not from a sign-off extraction.
 
 | figure | value | run |
 |---|---|---|
