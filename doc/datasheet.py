@@ -18,8 +18,9 @@ from matplotlib.transforms import blended_transform_factory  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-PINS = ["inp", "inn", "outp", "outn", "vcm", "code0", "code1", "code2", "code3", "code4",
-        "iref", "vdd", "vss"]
+# pins of the product, outgmc7_tuned
+PINS = ["inp", "inn", "outp", "outn", "vcm", "code_in0", "code_in1", "code_in2", "code_in3",
+        "code_in4", "clk_ref", "rst_n", "tune", "auto", "done", "iref", "vdd", "vss"]
 TYPICAL = "tt_1v20_27"
 MODEL_KEYS = ("code", "transistor_dc_gain_db", "model_dc_gain_db",
               "transistor_delay_ns", "model_delay_ns")
@@ -347,9 +348,9 @@ def read_pins(path):
         if not line.startswith("|") or cells[0] in ("pin", "---") or len(cells) != 3:
             continue
         group = cells[0].replace(" ... ", " to ")
-        match = re.fullmatch(r"code(\d) to code(\d)", group)
+        match = re.fullmatch(r"code_in(\d) to code_in(\d)", group)
         if match:
-            names += [f"code{k}" for k in range(int(match.group(1)), int(match.group(2)) + 1)]
+            names += [f"code_in{k}" for k in range(int(match.group(1)), int(match.group(2)) + 1)]
         else:
             names += [name.strip() for name in group.split(",")]
         rows.append([group, cells[1], cells[2]])
