@@ -73,7 +73,7 @@ echo "code = $&code"
 echo "lock_us = $&lock_us"
 
 * the logic's co-simulator cannot start a second analysis, so the response runs on a second
-* circuit, outgmc7 itself with its code pins at the chosen code
+* circuit, outgmc7 with its code pins at the chosen code and the master held off
 source benches/include/example_filter.sp
 alterparam code = $&code
 reset

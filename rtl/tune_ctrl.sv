@@ -5,9 +5,9 @@ module tune_ctrl #(
     parameter int SETTLE_CYCLES = 8,
     parameter int START_WINDOWS = 5,
     parameter int AGREE_COUNTS = 8,
-    // 4 edges x 28 x 40 ns at the master frequency for a 50 MHz filter: 224 x 0.9813, the
-    // master-to-filter ratio at tt_1v20_27 (master bench, commit 1ce3640); never refitted
-    parameter int TARGET = 220,
+    // 4 edges x 28 x 40 ns at the master frequency for a 50 MHz filter: 224 x 0.9907, the ratio
+    // of the running master to the held filter at tt_1v20_27 (tune bench); never refitted
+    parameter int TARGET = 222,
     parameter int TARGET_0 = TARGET,
     parameter int TARGET_1 = TARGET,
     parameter int TARGET_2 = TARGET,

@@ -1,4 +1,4 @@
-* example filter: outgmc7 with its code pins at code, for the ac step of benches/example_ac.sp
+* example filter: outgmc7 at a code with the master held off, for the ac step of benches/example_ac.sp
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -22,9 +22,18 @@
 .include ip/input_servo.spice
 .include ip/vcm_buffer.spice
 .include ip/outgmc7.spice
+.include ip/cap_master.spice
+.include ip/negative_conductance.spice
+.include ip/squarer.spice
+.include ip/master.spice
 
 Xf inp inn outp outn vcm c0 c1 c2 c3 c4 iref vdd 0 vtail vcas vbp vbn vsdc vcmref outgmc7
 Vdd vdd 0 {vdd}
+
+* the master and squarers off on the filter's lines, as outgmc7_tuned holds them after done
+Xmaster mip min mqp mqn 0 vtail vcas vbp vbn vsdc vcmref vdd 0 master
+Xsi mip min mclki 0 vdd 0 squarer
+Xsq mqp mqn mclkq 0 vdd 0 squarer
 Iref 0 iref 10u
 Vc0 c0 0 {vdd*(code-2*floor(code/2))}
 Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}

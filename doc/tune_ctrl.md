@@ -26,10 +26,10 @@ tune, auto and code_in pass through two-flop synchronisers, so they can come fro
 | SETTLE_CYCLES | 8 | clk_ref cycles between a code change and the next window (320 ns) |
 | START_WINDOWS | 5 | windows at code 16 before the search gives up |
 | AGREE_COUNTS | 8 | largest difference of two start windows that still agree |
-| TARGET | 220 | count at the master frequency that puts the filter at 50 MHz: 4 edges x 50 MHz x 1.12 us x 0.9813, the master-to-filter ratio at tt_1v20_27 (master bench, commit 1ce3640) |
+| TARGET | 222 | count at the master frequency that puts the filter at 50 MHz: 4 edges x 50 MHz x 1.12 us x 0.9907, the ratio of the running master (49.33 MHz at code 14) to the filter in hold (49.79 MHz at code 14) at tt_1v20_27 |
 | TARGET_0 to TARGET_3 | TARGET | targets for code[4:3] = 0 to 3 |
 
-One count is 1/220 of the target, or 0.45 %. The four table targets let the master-to-filter ratio follow the code, and each entry must fit the count's 11 bits.
+One count is 1/222 of the target, or 0.45 %. The four table targets let the master-to-filter ratio follow the code, and each entry must fit the count's 11 bits.
 
 ## Operation
 
@@ -82,7 +82,7 @@ The flow script (flow/run.sh with flow/config.mk and flow/constraint.sdc) takes 
 
 ## Results
 
-The figures below come from runs at commit 8e3ea82, whose RTL has the target 224 of the first plan; the target is now 220, and the logic bench at the current commit gives 0 failures and 0 unknown outputs (`make logic`). The logic bench and the d_cosim check simulate the RTL. The flow figures are from the routed layout of the stock flow with its own extracted parasitics, not from a sign-off extraction.
+The figures below come from runs at commit 8e3ea82, whose RTL has the target 224 of the first plan; the target is now 222, and the logic bench at the current commit gives 0 failures and 0 unknown outputs (`make logic`). The logic bench and the d_cosim check simulate the RTL. The flow figures are from the routed layout of the stock flow with its own extracted parasitics, not from a sign-off extraction.
 
 | figure | value | run |
 |---|---|---|
