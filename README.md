@@ -112,7 +112,7 @@ benches/example_ac.sp is a plain deck for a first simulation of the tuned IP: it
 ngspice -b benches/example_ac.sp
 ```
 
-It prints the chosen code, the lock time, f3db and the DC gain, and uses the integrator's schematic. For the drawn core, run `make layout pex` and include build/extracted/integrator_merged.spice in place of the three integrator files. The transient takes about half an hour of one core.
+It prints the chosen code, the lock time, f3db and the DC gain, and uses the integrator's schematic with a clean 10 uA reference. For the drawn core, run `make layout pex` and include build/extracted/integrator_merged.spice in place of the three integrator files. The transient takes about half an hour of one core: a run with the logic of commit f407d2f (target 220) chose code 14 after 10.2 us and gave 51.16 MHz and -1.10 dB in 28 minutes.
 
 ## Model
 
