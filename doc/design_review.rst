@@ -174,7 +174,7 @@ Findings
    * - 32
      - The filter meets its rows only at a code that an AC search in simulation found, which a chip cannot run.
      - serious
-     - outgmc7_tuned adds the master, two squarers and tune_ctrl (successive approximation from code 16 on a count of both edges of both master clocks, the nearer of the last two codes, hold with the master off, pass-through of code_in with auto low). TUNE_CI
+     - outgmc7_tuned adds the master, two squarers and tune_ctrl (successive approximation from code 16 on a count of both edges of both master clocks, the nearer of the last two codes, hold with the master off, pass-through of code_in with auto low). From reset, the loop locks in 10.20 us and chooses codes 14, 17 and 13 at tt_1v20_27, ss_1v14_m40 and ff_1v26_85, for cutoffs of 49.79, 49.23 and 51.61 MHz in hold; at ss_1v14_85 the tune transient's operating point failed (CI run of commit d308446, extracted core). The supply power is 7.82 mW in hold and 10.36 mW while the master runs at tt_1v20_27. The rows that this leaves unmet stand in ``signoff/pending``.
      - tune_typical, tune, tune_lock, tune_power_hold and tune_power_running rows; logic_bench, logic_reset and flow rows; the planted fault sar_decision_inverted on logic_bench and on tune_typical.
    * - 33
      - A driver common mode 50 mV above vcm took the passband gain from -1.04 to -2.02 dB, and 100 mV above to -3.44 dB (tt_1v20_27), because the triode devices of P's input cell take their gates near vsdc while the pair's sources follow the input common mode.
@@ -234,12 +234,12 @@ Findings
    * - 44
      - A tune run at a coarse step, or of the master alone, would not show the loop on the filter it tunes.
      - serious
-     - The tune bench runs the whole outgmc7_tuned (bias, DAC, filter, master, squarers, kit buffers and the logic in d_cosim) from reset to done at a step of at most 0.25 ns. TUNE_COST
+     - The tune bench runs the whole outgmc7_tuned (bias, DAC, filter, master, squarers, kit buffers and the logic in d_cosim) from reset to done at a step of at most 0.25 ns. One run takes 20 to 40 minutes of one core (10.2 us of search and 0.4 us of hold), so the crossings of the loop are left to the model and ``signoff/pending``.
      - tune, tune_typical, tune_lock and tune_crossings rows.
    * - 45
      - The master counts Gm/C and is blind to what the slave's excess phase and finite gain do to its cutoff, so the master-to-filter ratio must be measured at every corner before the target is fixed.
      - serious
-     - The master bench measures it at the filter's best code. It is 0.9813, 1.0050, 1.0216 and 0.9463 at tt_1v20_27, ss_1v14_m40, ss_1v14_85 and ff_1v26_85, and 0.9676 to 0.9845 at the crossings of tt_1v20_27 (commit 1ce3640; crossings at commit 248d630), a spread of -3.6 to +4.1 % about the typical value against the plan's 0.8 %. An ideal limiter in place of the negative-conductance cell gives 0.9831 and 0.9382 at tt_1v20_27 and ff_1v26_85, so the spread belongs to the master against the slave, not to the cell. The ratio does not follow code[4:3] (code 11 gives 0.926 at ff_1v26_85 and 0.968 at -40 C and 1.26 V), so no target table helps. The target is 220 counts, 224 times the typical ratio, and TUNE_RESULT The fix is the plan review's other master, a replica section servoed on its phase at a reference frequency, which shares the filter's sensitivity to Gm phase and gain; it is not built (``signoff/pending``).
+     - The master bench measures it at the filter's best code. It is 0.9820, 1.0054, 1.0207 and 0.9817 at tt_1v20_27, ss_1v14_m40, ss_1v14_85 and ff_1v26_85 (CI run of commit d308446), and 0.9676 to 0.9845 at the crossings of tt_1v20_27 (commit 248d630), a spread of 0 to +3.9 % about the typical value against the plan's 0.8 %; before the input servo and the vcm buffer came in, ff_1v26_85 gave 0.9463 (commit 1ce3640). An ideal limiter in place of the negative-conductance cell gave 0.9831 and 0.9382 at tt_1v20_27 and ff_1v26_85 on that earlier design, so the spread belongs to the master against the slave, not to the cell. The ratio does not follow code[4:3], so no target table helps. The target is 222 counts (departures below), and the loop puts the filter at 49.79, 49.23 and 51.61 MHz at tt_1v20_27, ss_1v14_m40 and ff_1v26_85, 0.11 MHz over the row at the fast corner. The fix is the plan review's other master, a replica section servoed on its phase at a reference frequency, which shares the filter's sensitivity to Gm phase and gain; it is not built (``signoff/pending``).
      - tune rows; master_ratio_target in ``signoff/pending``.
    * - 46
      - A master that waits for noise to start, or logic that decides on one window, can lock on a dead or half-started oscillator, and a search that never ends leaves the filter on code 16.
@@ -249,7 +249,7 @@ Findings
    * - 47
      - After done the code is frozen, so a drift of temperature or supply after the search moves the cutoff, and the idle master may load the filter's references.
      - moderate
-     - The idle master's outputs are held at vcmref. Its leakage at ff_1v26_85 still moves vcm by 15.8 mV and vsdc by 1.74 mV between en high and en low (master bench, commit 1ce3640); at the other corners and crossings vsdc moves by at most 1.91 mV. A tracking mode that moves the code by at most one step a check is not built (``signoff/pending``).
+     - The idle master's outputs are held at vcmref. Between en high and en low, vsdc moves by -1.05, -2.38, -1.85 and -0.84 mV and the buffered vcm pin by less than 0.1 mV at the four corners (CI run of commit d308446); before the vcm buffer, the leakage at ff_1v26_85 moved vcm by 15.8 mV (commit 1ce3640). The filter does not see the same lines in both states: at one code its cutoff with the master enabled (master bench) and with it held off (tune bench) is 50.13 against 49.79 MHz at tt_1v20_27 (code 14) and 49.96 against 51.61 MHz at ff_1v26_85 (code 13), -0.7 and +3.3 %, and the target can take up only the typical part. This puts the tuned cutoff 0.11 MHz over its row at ff_1v26_85 (CI run of commit d308446). The fix is a held state that draws from vsdc and vcmref what the running master draws. A tracking mode that moves the code by at most one step a check is not built (``signoff/pending``).
      - master bench prints vsdc_shift_mv and vcm_shift_mv; tune_power_hold row.
    * - 48
      - The first master held its amplitude with a detector whose reference string took its common mode from a source and a sink, so their mismatch read as amplitude: 90.4, 30.8, 10.1 and 54.8 mV at the four corners, and no clock at ss_1v14_85.

@@ -27,36 +27,46 @@ The filter outgmc7 is a first-order section P and three biquads B1, B2 and B3 in
 
 ## Results
 
-The figures come from the sign-off run of commit aec3c95 (`signoff run` of signoff/integrator.toml and signoff/outgmc7.toml after `make layout pex`, signoff 1.6c, 13 min 30 s on 8 cores). Every integrator of the filter is the drawn core, extracted by `make pex` and simulated in all seven positions. The bias, the DAC and the capacitor arrays are simulated from their schematics, so signoff's own table calls these rows schematic figures. Each bench found its own best code, which was 13, 17, 25 and 11 in the cutoff bench at the four corners. Offset and the mismatch rows use fixed-seed samples at tt_1v20_27. Noise is an estimate from `.noise`. The model rows compare the Verilog-A model, fitted in the same run at the same corner and code, with the transistor filter.
+The figures come from the CI run of commit 8155d5c (`.ci/run` on a clean clone: `make layout pex`, then `signoff run` of signoff/integrator.toml and signoff/outgmc7.toml on 8 cores). Every integrator of the filter, and both of the master, is the drawn core, extracted by `make pex`. The bias, the DAC, the servo, the vcm buffer, the arrays, the master's other cells and the squarers are simulated from their schematics, so signoff's own table calls every row a schematic figure (netlist_label in `signoff/pending`). The filter benches each find their own best code, and the tune bench lets the loop choose it. Offset and the mismatch rows use fixed-seed samples at tt_1v20_27. Noise is an estimate from `.noise`.
 
 | row | limit | tt_1v20_27 | ss_1v14_m40 | ss_1v14_85 | ff_1v26_85 |
 |---|---|---|---|---|---|
-| function gain, 150 mVppd at 5 MHz (dB) | -2.5 to 0.5 | -1.09 | -1.34 | -1.50 | -1.33 |
-| -3 dB cutoff (MHz) | 48.5 to 51.5 | 50.08 | 50.07 | 50.14 | 49.47 |
-| group-delay deviation to 50 MHz (%) | at most 4 | 0.46 | 1.74 | 1.75 | 0.87 |
-| THD, 150 mVppd at 5 MHz (dBc) | at most -40 | -47.80 | -48.25 | -50.82 | -47.21 |
-| output noise, 1 kHz to 100 MHz (uVrms) | at most 400 | 272.0 | | | |
-| output offset sigma, 30 samples (mV) | at most 12 | 7.23 | | | |
-| cmfb phase margin, worst of 7 positions at codes 0 and 31 (deg) | at least 55 | 76.6 | 79.6 | 78.8 | 72.9 |
-| loaded transconductor DC gain (dB) | at least 26 | 30.58 | 29.79 | 28.00 | 28.94 |
-| common-mode error 2 us after a 1 us supply ramp (mV) | at most 30 | 2.08 | 5.58 | 3.45 | 5.11 |
-| the same at code 0 (mV, project row) | at most 30 | 2.34 | 4.95 | 1.85 | 3.50 |
-| the same at code 31 (mV, project row) | at most 30 | 1.76 | 6.22 | 3.94 | 4.32 |
-| common-mode step overshoot, worst of 7 positions at codes 0 and 31 (%, project row) | at most 20 | 16.0 | 14.2 | 14.6 | 18.2 |
-| common-mode error under mismatch, worst of 30 samples (mV, project row) | at most 30 | 22.7 | | | |
-| THD under mismatch, worst of 10 samples (dBc, project row) | at most -40 | -46.79 | | | |
-| supply power (mW) | at most 8 | 7.18 | | | |
-| model cutoff against the transistors' (%) | at most 2 | 0.45 | 0.16 | 0.38 | 0.71 |
-| stretch: THD, 300 mVppd at 5 MHz (dBc) | at most -40 | -34.22 | -34.65 | -37.62 | -33.52 |
+| tune: cutoff at the code the loop chose, in hold (MHz) | 48.5 to 51.5 | 49.79 (code 14) | 49.23 (code 17) | no value | **51.61** (code 13) |
+| tune_lock: reset to done (us, project row) | at most 15 | 10.20 | 10.20 | no value | 10.20 |
+| tune_power_hold: supply power after done (mW, project row) | at most 8 | 7.82 | | | |
+| stretch: supply power during a search (mW) | at most 8 | 10.36 | | | |
+| master amplitude at the best code, 0 and 31 (mV peak, project rows) | 80 to 120 | 93.5 to 99.8 | 87.4 to 92.5 | 92.8 to 94.1 | 92.6 to 98.6 |
+| master start at codes 0 and 31 (ns, project rows) | at most 500 | 105.6, 100.1 | 106.7, 103.7 | 121.3, 110.6 | 103.3, 95.1 |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
+| flow: setup slack at slow, hold slack at fast (ns), router violations | at least 0, 0 | 8.99, 0.108, 0 | | | |
+| function gain, 150 mVppd at 5 MHz (dB) | -2.5 to 0.5 | -1.13 | -1.39 | -1.55 | -1.36 |
+| the same with the input common mode at vcm -50 and +50 mV (dB, project row) | -2.5 to 0.5 | -1.09 to -1.59 over the eight cases | | | |
+| -3 dB cutoff at the best code (MHz) | 48.5 to 51.5 | 49.80 | 49.76 | 49.80 | 50.50 |
+| the same at vcm -50 and +50 mV (MHz, project row) | 48.5 to 51.5 | 49.74 to 50.51 over the eight cases | | | |
+| group-delay deviation to 50 MHz (%) | at most 4 | 0.46 | 1.72 | 1.74 | 0.86 |
+| THD, 150 mVppd at 5 MHz (dBc) | at most -40 | -47.72 | -48.29 | -50.75 | -47.40 |
+| output noise, 1 kHz to 100 MHz (uVrms) | at most 400 | 279.8 | | | |
+| output offset sigma, 30 samples (mV) | at most 12 | 10.12 | | | |
+| cmfb phase margin, worst of 7 positions at codes 0 and 31 (deg) | at least 55 | 76.6 | 79.8 | 79.0 | 73.3 |
+| loaded transconductor DC gain (dB) | at least 26 | 30.58 | 29.79 | 28.00 | 28.98 |
+| common-mode error 2 us after a 1 us supply ramp (mV) | at most 30 | 4.34 | 3.10 | 1.24 | 7.16 |
+| the same at codes 0 and 31 (mV, project rows) | at most 30 | 4.61, 4.01 | 2.46, 3.74 | 2.06, 1.11 | 5.53, 6.31 |
+| common-mode step overshoot, worst of 7 positions at codes 0 and 31 (%, project row) | at most 20 | 16.2 | 14.5 | 14.8 | 18.4 |
+| common-mode error under mismatch, worst of 30 samples (mV, project row) | at most 30 | **31.43** | | | |
+| THD under mismatch, worst of 10 samples (dBc, project row) | at most -40 | -45.92 | | | |
+| input servo phase margin (deg), start-up error (mV) (project rows) | at least 45, at most 10 | 67.5, 1.93 | 60.4, 1.62 | 73.0, 2.53 | 71.8, 2.25 |
+| vcm buffer phase margin (deg), overshoot (%) (project rows) | at least 45, at most 20 | 64.1, 0.0 | 69.7, 0.0 | 68.5, 0.0 | 59.4, 3.2 |
+| vcm pin error with 50 uA drawn, 40 uA pushed in (mV, project rows) | within 5 | -2.71, 1.27 | -2.66, 1.20 | -3.94, 2.00 | -2.73, 1.27 |
+| supply power of outgmc7 (mW) | at most 8 | 7.61 | | | |
+| model cutoff against the transistors' (%) | at most 2 | 1.02 | 0.80 | 1.08 | 1.22 |
+| stretch: THD, 300 mVppd at 5 MHz (dBc) | at most -40 | -34.14 | -34.58 | -37.58 | -33.74 |
 | stretch: dynamic range on the model (dB) | at least 50 | 51.78 | | | |
 
-The crossing rows run the cutoff, gain and cmfb benches at every combination of -40 and 85 C with 1.14 and 1.26 V at each corner. Over those 16 runs the cutoff lay between 49.25 and 50.46 MHz, the loaded gain was at least 28.00 dB, the phase margin at least 71.5 degrees and the common-mode step overshoot at most 18.8 %. The best codes spanned 5 (fast, -40 C, 1.26 V) to 25 (slow, 85 C, 1.14 V).
+Bold figures miss their row. At ss_1v14_85 the tune transient's operating point failed, so that corner has no tune figure. The crossing rows run the cutoff, gain and cmfb benches at every combination of -40 and 85 C with 1.14 and 1.26 V at each corner: over those 16 runs the cutoff lay between 49.35 and 50.54 MHz, the loaded gain was at least 28.00 dB, the phase margin at least 72.0 degrees and the common-mode step overshoot at most 19.1 %. The loop's crossings are not run in CI (`signoff/pending`); on the model they are in doc/sweeps/loop.csv.
 
-The verdict of that run was SIGNOFF PASS for both configurations. Every row, binding or project, is met at every corner, and the stretch row at 300 mVppd is printed as missed. `signoff/pending` keeps that stretch row (three recorded attempts), three of the plan's design targets that the design misses (the Gm lag, the cell's HD3 at -40 C and the offset sigma of 6 mV) and a `tool:` row on signoff's netlist label. Both planted circuit faults were caught: the swapped cmfb inputs, drawn into the layout as well as the schematic, by the startup row (638.3 mV at ff_1v26_85), and B1's exchanged arrays by model_agreement (36.5 to 39.9 % at the four corners). signoff/integrator.toml ended in SIGNOFF PASS: zero DRC errors, an LVS match, core_gain of 30.58, 29.73, 28.30 and 29.11 dB at the four corners, and the substrate-tie fault caught by LU.b in 35 places.
+The verdict of that run is given under Sign-off below. Every row that misses stands in `signoff/pending` with its reason: the tune row at ff_1v26_85 (0.11 MHz over, because the filter's cutoff at one code is 3.3 % higher with the master held off than with it enabled there, finding 47) and at ss_1v14_85 together with the lock row (the tune transient's operating point failed), and the mismatch row of the common-mode error, which sits within one draw of its limit (finding 42). The pending list also keeps the stretch row at 300 mVppd, the plan's design targets that the design misses, the loop's unbuilt tracking mode and the CI time. The planted faults are the swapped cmfb inputs (startup row), B1's exchanged arrays (model_agreement), the substrate ties removed from the drawn core (LU.b in the kit's DRC) and the inverted decision of the successive approximation (logic_bench and tune_typical).
 
-The cell itself, in the gain bench at the filter's code, has Gm of 0.86, 0.95, 0.96 and 0.76 mS, a Gm lag at 116 MHz of 3.08, 2.38, 2.73 and 3.49 degrees, and HD3 at 75 mV peak of -47.11, -47.42, -50.41 and -48.24 dBc at the four corners. At -40 C its HD3 falls below the plan's -47 dBc, to -44.48 dBc at ff_1v26_85 and 1.26 V (gain crossings, CI run of commit 2d10288), where the filter's THD is -45.06 dBc (signoff sim thd --at temp=-40 --at vdd=1.26, commit a600583, extracted core); the cell target stands in `signoff/pending`. The filter's passband gain is -1.01, -1.24, -1.42 and -1.22 dB and its DC delay 10.57, 10.17, 10.20 and 10.94 ns on the transistors, and -1.04, -1.12, -1.39 and -1.27 dB and 10.57, 10.18, 10.19 and 10.93 ns on the model (model bench of the same run).
-
-The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated by `make datasheet` from this run and from the recorded sweeps in doc/sweeps/. It gives the pins, the operating conditions, every row with its minimum, typical and maximum over the corners, the passband gain and delay, area and power, the planted faults and what stays pending, with plots of the response, THD against amplitude, cutoff against code and the degeneration. doc/budget.md (`make budget`) splits the group-delay error, THD, noise and offset among the blocks.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated by `make datasheet` from this run and from the recorded sweeps in doc/sweeps/. It gives the pins, the operating conditions, every row with its minimum, typical and maximum over the corners, the passband gain and delay, area and power, the planted faults and what stays pending, with plots of the response, THD against amplitude, cutoff against code and the degeneration. doc/budget.md (`make budget`) splits the group-delay error, THD, noise and offset among the blocks; it was not run again for this version.
 
 ## Make targets
 
@@ -143,7 +153,7 @@ python3 -m pip install numpy scipy matplotlib pytest && make test
 
 The make targets are listed above.
 
-CI runs `.ci/run`, which installs the Python packages, checks that ngspice, OpenVAF, Icarus with ngspice's ivlng.so, `signoff` and the kit are present, runs `make test`, draws and extracts the core (`make layout pex`), signs off signoff/integrator.toml and signoff/outgmc7.toml whole, prints `signoff/pending` and the run time of each bench, and fails on a verdict of FAIL or ERROR from either. A CI run takes about 15 minutes on 8 cores, of which the model bench takes about 2.5 minutes a corner.
+CI runs `.ci/run`, which installs the Python packages, checks that ngspice, OpenVAF, Icarus with ngspice's ivlng.so, `signoff` and the kit are present, runs `make test`, draws and extracts the core (`make layout pex`), signs off signoff/integrator.toml and signoff/outgmc7.toml whole, prints `signoff/pending` and the run time of each bench, and fails on a verdict of FAIL or ERROR from either. A CI run takes about 55 minutes on 8 cores, against the 30 minutes it should take (`signoff/pending`): one tune run of the whole outgmc7_tuned takes 20 to 40 minutes of one core, and the planted fault on the loop needs one more after the corners.
 
 ## Layout of the repository
 
