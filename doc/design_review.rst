@@ -244,7 +244,7 @@ Findings
    * - 46
      - A master that waits for noise to start, or logic that decides on one window, can lock on a dead or half-started oscillator, and a search that never ends leaves the filter on code 16.
      - serious
-     - The en edge kicks each master pair by about 65 mV through 300 fF. The logic starts the search only on two agreeing windows above half the target, tries five, and otherwise lowers master_en, leaves done low and passes code_in. The master settles within 98 to 122 ns at codes 0, best and 31 at every corner (master bench, commit 1ce3640), and the logic bench holds late and dead masters to that behaviour.
+     - The en edge kicks each master pair by about 65 mV through 300 fF. The logic starts the search only on two agreeing windows above half the target, tries five, and otherwise lowers master_en, leaves done low and passes code_in. The master settles within 95 to 122 ns at codes 0 and 31 at every corner (master bench, CI run of commit d308446), and the logic bench holds late and dead masters to that behaviour.
      - master_start_code0 and master_start_code31 rows; logic_bench row.
    * - 47
      - After done the code is frozen, so a drift of temperature or supply after the search moves the cutoff, and the idle master may load the filter's references.
@@ -254,7 +254,7 @@ Findings
    * - 48
      - The first master held its amplitude with a detector whose reference string took its common mode from a source and a sink, so their mismatch read as amplitude: 90.4, 30.8, 10.1 and 54.8 mV at the four corners, and no clock at ss_1v14_85.
      - serious
-     - A preamplified switching pair over rppd loss, with its tail from a replica of the bias's fixed line, sets the amplitude with no loop: 91.9 to 98.0 mV at the best code and 88.3 to 100.8 mV at codes 0 and 31 at the four corners (commit 1ce3640). The cell adds 3.5 to 26.8 fF to a 10.8 pF node. The attempts are in ``doc/failures.md``.
+     - A preamplified switching pair over rppd loss, with its tail from a replica of the bias's fixed line, sets the amplitude with no loop: 91.0 to 97.1 mV at the best code and 87.4 to 99.8 mV at codes 0 and 31 at the four corners (CI run of commit d308446). The cell adds 3.5 to 26.8 fF to a 10.8 pF node. The attempts are in ``doc/failures.md``.
      - master_amplitude, master_amplitude_code0 and master_amplitude_code31 rows at every corner.
    * - 49
      - The squarers' duty cycle is 54 to 57 % (55.9 to 63.5 % in the first cut), because the comparator's second stage swings unevenly.
