@@ -220,6 +220,8 @@ def summarize(values, corner_names):
         runs = f"{len(wheres)} mismatch samples at {wheres[0].split(' sample ')[0]}"
     elif all(" temp=" in where for where in wheres):
         runs = f"{len(wheres)} crossings of temperature and supply"
+    elif all(" cm_offset=" in where for where in wheres):
+        runs = f"{len(wheres)} runs with the input common mode off vcm"
     elif len(wheres) == 1:
         runs = wheres[0]
     else:
