@@ -133,3 +133,11 @@ The first testbench printed nothing in 120 s. The behavioural master was rewritt
 ## Flow script problems
 
 A glob matched two slow Liberty files (1p08V and 1p35V), so the slack script failed at the slow corner; it now names the files that flow/config.mk uses. The platform's sed read the SDC's `-period $ref_period` as 0 for ABC, so `ABC_CLOCK_PERIOD_IN_PS = 10000` is set in config.mk. In an ngspice control script, `let ... > 0.6` was read as an output redirect and wrote a stray file, so the check deck uses `gt`.
+
+## Tune bench cutoff read without the master on the lines
+
+The tune bench's first AC step ran outgmc7 alone. The master held off on the same lines loads vsdc through its dividers, and at code 14 the filter's cutoff was 51.08 MHz without the master against 49.79 MHz with it held off (tt_1v20_27, tune bench at commit f407d2f and a scratch AC deck with its header). The target had also been set from a ratio taken against the filter without the master. The AC step now holds the master and squarers off on the filter's lines, as outgmc7_tuned does after done, and the target comes from the running master against that held filter (222 counts).
+
+## Tune transient too slow for CI, and its operating point at ss_1v14_85
+
+With the header's sparse solver and reltol of 1e-4, one tune run took 35 to over 40 minutes of a loaded core, and two corners ran out of their 40 minutes (commit 385af13). klu with a reltol of 1e-3 for this bench alone took about 40 % off and gave the same code and cutoff at ff_1v26_85, but at ss_1v14_85 the tune transient's operating point then failed (timestep too small) in both CI runs. Not fixed: the corner stands in signoff/pending.
