@@ -127,7 +127,9 @@ def read_config(path):
         corners += included["corner"]
     specs += config.get("spec", [])
     corners += config.get("corner", [])
-    return {"spec": specs, "corner": corners, "fault": config.get("fault", [])}
+    # signoff keys pending rows by the configuration's name, which defaults to the file's
+    return {"name": config.get("name", path.stem), "spec": specs, "corner": corners,
+            "fault": config.get("fault", [])}
 
 
 def corner_table(corners):
@@ -240,7 +242,13 @@ def source_of(row, labels, pending):
     return labels.pop()
 
 
-def signoff_rows(run, specs, corner_names, pending):
+def pending_lead(pending, config_name, row_name):
+    """The first clause of the row's signoff/pending reason, up to its first semicolon."""
+    reason = pending.get(f"{config_name}:spec:{row_name}")
+    return reason.split("; ")[0] if reason else None
+
+
+def signoff_rows(run, specs, corner_names, pending, config_name):
     spec_dir = Path(run) / "spec"
     values = read_values(spec_dir / "values.csv")
     named = name_rows(read_result_table(spec_dir / "table.md"), specs, spec_dir / "table.md")
@@ -258,6 +266,9 @@ def signoff_rows(run, specs, corner_names, pending):
         if status.startswith("not measured"):
             if entries:
                 raise DatasheetError(f"row {row['name']} is not measured but has values")
+            lead = pending_lead(pending, config_name, row["name"])
+            if lead:
+                status += f"; {lead}"
             rows.append(dict(row, status=status, min=None, typ=None, max=None, runs="",
                              source="model" if row["bench"] == "model" else ""))
             continue
@@ -616,7 +627,7 @@ def build(args):
     report = read_json(report_path, "the sign-off run's report")
     core_report_path = core_run / "report.json"
     core_report = read_json(core_report_path, "the integrator run's report")
-    rows = signoff_rows(run, config["spec"], corner_names, pending)
+    rows = signoff_rows(run, config["spec"], corner_names, pending, config["name"])
     statuses = {row["name"]: row["status"] for row in rows}
 
     # model bench figures

@@ -271,6 +271,11 @@ Findings
      - minor
      - flow.drc_violations counts the router's violations (0) and the flow prints the kit deck's count apart. Both items stand in ``signoff/pending``.
      - flow_drc row; ``signoff/pending``.
+   * - 52
+     - A driver's common mode returned through vcm (a centre tap on the pin) loops the input servo through the vcm buffer's output impedance, which makes it oscillate.
+     - serious
+     - Not supported; the pin table says so.
+     - no row.
 
 Departures from the plan
 ------------------------

@@ -259,6 +259,19 @@ def test_pending_line_without_reason_fails(tmp_path, capsys):
     assert "no reason after 'lonely_key'" in fails(tmp_path, capsys, case)
 
 
+def test_unmeasured_row_carries_the_lead_of_its_pending_reason(tmp_path):
+    case = copied(tmp_path)
+    (case / "pending").write_text((case / "pending").read_text() +
+                                  "outgmc7:spec:dynamic_range  unmet: the model run failed; a later clause\n")
+    assert datasheet.main(arguments(tmp_path, case / "run", case / "sweeps", case / "pending")) == 0
+    text = (tmp_path / "out" / "datasheet.md").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("| `dynamic_range` |"))
+    assert line.endswith("| not measured (stretch); unmet: the model run failed |")
+    assert "a later clause" not in line
+    measured = next(line for line in text.splitlines() if line.startswith("| `cutoff` |"))
+    assert measured.endswith("| met |")
+
+
 def test_copy_outside_git_uses_the_recorded_commit(tmp_path):
     case = copied(tmp_path)
     assert datasheet.main(arguments(tmp_path, case / "run", case / "sweeps", case / "pending")) == 0
